@@ -95,7 +95,8 @@ XMF   CTRL   FOLD   FOLLOW Y    sky130_fd_pr__pfet_g5v0d10v5 L=2  W=40  nf=1 ad=
 XME   CTRL   NBIAS  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 L=16 W=40  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58 mult=2  m=2  $ 5 uA fold current, matched to XMB8
 
 * dominant pole of the sink loop
-XCC   CTRL   VSS  sky130_fd_pr__cap_mim_m3_1 w=65 l=65 mult=1 m=1
+* Five units, because the kit's MIM generator draws 30 by 30 um at most.
+XCC   CTRL   VSS  sky130_fd_pr__cap_mim_m3_1 w=29 l=29 mult=5 m=5 $ 8.5 pF in all
 
 * estimated wire loads, removed once the core is drawn
 XCW1  FOLLOW VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1 m=1
