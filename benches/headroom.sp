@@ -34,6 +34,8 @@ echo "vout_v = $&vout_v"
 
 * devices that must stay saturated
 let least = 1e6
+let listed = 0
+let found = 0
 foreach device xea.xmi1.msky130_fd_pr__nfet_05v0_nvt xea.xmi2.msky130_fd_pr__nfet_05v0_nvt
 + xea.xmt1.msky130_fd_pr__nfet_g5v0d10v5 xea.xmt2.msky130_fd_pr__nfet_g5v0d10v5
 + xea.xmf1.msky130_fd_pr__pfet_g5v0d10v5 xea.xmf2.msky130_fd_pr__pfet_g5v0d10v5
@@ -61,14 +63,33 @@ foreach device xea.xmi1.msky130_fd_pr__nfet_05v0_nvt xea.xmi2.msky130_fd_pr__nfe
 + xcore.xconv.xmb1.msky130_fd_pr__nfet_g5v0d10v5 xcore.xconv.xmb3.msky130_fd_pr__nfet_g5v0d10v5
 + xcore.xconv.xmb5.msky130_fd_pr__pfet_g5v0d10v5 xcore.xconv.xmb7.msky130_fd_pr__pfet_g5v0d10v5
 + xcore.xconv.xmb7c.msky130_fd_pr__pfet_g5v0d10v5
-  let margin = 1000*(abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat]))
-  set label = $device
-  echo "margin_$label = $&margin"
-  if margin < least
-    let least = margin
+  let listed = listed + 1
+
+  * An unknown device leaves the presets in place, since a failed let keeps
+  * the old value, so each device is counted only once both reads succeed.
+  let vds = 1e9
+  let vdsat = 1e9
+  let vds = @m.xdut.{$device}[vds]
+  let vdsat = @m.xdut.{$device}[vdsat]
+  if vds < 1e8 & vdsat < 1e8
+    let found = found + 1
+    let margin = 1000*(abs(vds) - abs(vdsat))
+    set label = $device
+    echo "margin_$label = $&margin"
+    if margin < least
+      let least = margin
+    end
+  else
+    echo "missing device $device"
   end
 end
 
+* a device that could not be read prints a failing figure
+if found < listed
+  let least = -9999
+end
+echo "devices_listed = $&listed"
+echo "devices_read = $&found"
 echo "min_margin_mv = $&least"
 .endc
 

@@ -28,20 +28,19 @@ VLOAD  LOAD   0      0
 .control
 set num_threads=1
 
-* The sweep steps 0.1 mA, so every listed load is one of its points.
-dc ILOAD 0.2m 20.1m 0.1m
-
-* readings at the listed loads
+* one operating point at each listed load
+* A sweep in steps of 0.1 mA took 200 points, each with gmin stepping.
 let worst = 0
 let failed = 0
 let first = 1
 foreach load 0.2m 0.5m 1m 2m 5m 10m 15m 20m
-  let point = floor(($load - 0.2m)/0.1m + 0.5)
+  alter ILOAD dc = $load
+  op
   let load_a = $load
-  let load_i = i(vload)[point]
-  let sense_i = i(vmeter)[point]
-  let sense_v = v(vsns)[point]
-  let out_v = v(vout)[point]
+  let load_i = i(vload)
+  let sense_i = i(vmeter)
+  let sense_v = v(vsns)
+  let out_v = v(vout)
   if abs(load_i - load_a) > 1n | sense_i <= 0 | out_v < 1.7 | out_v > 1.9
     let failed = 1
   end
@@ -57,6 +56,7 @@ foreach load 0.2m 0.5m 1m 2m 5m 10m 15m 20m
     echo "$&load_a $&sense_v" >> readings.txt
     echo "$&load_a $&sense_i" >> currents.txt
   end
+  destroy
 end
 
 * A missing or implausible reading prints a failing figure.
