@@ -8,7 +8,9 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff table plots test pytest signoff-test headroom crossings clean
+.PHONY: all signoff table plots layout test pytest signoff-test headroom crossings clean
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: signoff table plots
 
@@ -22,11 +24,24 @@ $(VENV)/.stamp: requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# Magic reads stdin after a script error, so /dev/null ends it, and a
+# missing GDS marks the failure.
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sense_core.tcl \
+	    < /dev/null > magic.log 2>&1 || true
+	@test -s build/layout/sense_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------------------
 
 # SIGNOFF OPEN exits 0; FAIL and ERROR stop the job
-signoff: $(VENV)/.stamp
+signoff: $(VENV)/.stamp layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -36,8 +51,9 @@ table: $(VENV)/.stamp
 	$(PYTHON) tools/results_table.py build/signoff/mudsense/spec/values.csv README.md
 
 # the datasheet curves in doc/img, drawn from the same run
-plots: $(VENV)/.stamp
+plots: $(VENV)/.stamp layout
 	$(PYTHON) tools/plots.py build/signoff/mudsense/spec doc/img
+	klayout -zz -r tools/layout_png.py -rd gds=build/layout/sense_core.gds -rd png=doc/img/sense_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -48,7 +64,7 @@ test: pytest signoff-test
 pytest: $(VENV)/.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff-test: $(VENV)/.stamp
+signoff-test: $(VENV)/.stamp layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
