@@ -356,9 +356,10 @@ draw_riser Y    [expr {$x_fold_end - 1.0}] [list $y_k1 [row_at k1 17.5]]
 # The three halves share VIN and the gate COPY. Drain pairs run I Z D D Z I,
 # three times a row, so every half has the row's centroid.
 
-set slots {}
-for {set repeat 0} {$repeat < 3} {incr repeat} {
-    lappend slots INMID ZMID DMID DMID ZMID INMID
+set slots {
+    INMID ZMID DMID DMID ZMID INMID
+    INMID ZMID DMID DMID ZMID INMID
+    INMID ZMID DMID DMID ZMID INMID
 }
 set stripes {VIN VIN}
 foreach slot $slots {lappend stripes $slot VIN}
