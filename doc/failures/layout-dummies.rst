@@ -1,10 +1,9 @@
 Dummy fingers counted by LVS
 ============================
 
-The first LVS of the sense core counted 25 PMOS and 15 NMOS in the
-layout against 20 and 13 in the schematic, with parallel devices merged,
-and a floating net on the
-replica's dummy gates.
+The first LVS of the sense core counted 25 PMOS and 15 NMOS in the layout
+against 20 and 13 in the schematic, with parallel devices merged, and found
+a floating net on the replica's dummy gates.
 
 Cause: the dummy fingers at the ends of the J source, mirror, replica and
 bias rows had their source and drain on one net but their gates on the
