@@ -8,7 +8,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff table plots test pytest signoff-test headroom crossings clean
+.PHONY: all signoff table plots test pytest signoff-test headroom crossings crossing-runs clean
 
 all: signoff table plots
 
@@ -70,6 +70,31 @@ signoff-test: $(VENV)/.stamp
 headroom:
 	signoff sim signoff/mudsense.toml headroom --corner ss_cold
 	signoff sim signoff/mudsense.toml headroom --corner ff_hot
+
+# each block's shortest bench at the crossings of the corners, four at a time
+CROSSING_CONFIG  := crossings/crossings.toml
+CROSSING_BENCHES := sense ccii loop step reg release startup testmux headroom
+CROSSING_RUNS    := build/crossings/runs
+
+crossings:
+	rm -rf build/crossings
+	@corners=$$(python3 tools/crossings.py corners $(CROSSING_CONFIG)) || exit 1; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j4 crossing-runs CROSSINGS="$$corners" || exit 1; \
+	echo "crossings: runs took $$(( $$(date +%s) - start )) s"
+	python3 tools/crossings.py collect $(CROSSING_CONFIG) $(CROSSING_RUNS) build/crossings/results.json \
+	    --benches "$(CROSSING_BENCHES)"
+	python3 tools/crossings.py doc build/crossings/results.json doc/crossings.rst
+
+crossing-runs: $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSSING_RUNS)/$(corner)/$(bench).rc))
+
+# The exit status is written after the log and never stops make, so a crash is
+# recorded like any other result and the other runs go on.
+$(CROSSING_RUNS)/%.rc:
+	@mkdir -p $(@D)
+	@echo "== $(notdir $*) at $(notdir $(@D))"
+	@signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(notdir $(@D)) --samples 0 -j 1 \
+	    --out $(CROSSING_RUNS)/$* > $(CROSSING_RUNS)/$*.log 2>&1; echo $$? > $@
 
 clean:
 	rm -rf build

@@ -1,0 +1,123 @@
+# ==============================================================================
+# test_crossings.py -- crossings results and datasheet on small runs
+# ==============================================================================
+
+import json
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = pathlib.Path("tests") / "cases"
+TOOL = ROOT / "tools" / "crossings.py"
+
+
+def crossings(*arguments):
+    return subprocess.run([sys.executable, str(TOOL), *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def collect(case, benches, results):
+    return crossings("collect", CASES / case / "config.toml", CASES / case / "runs", results,
+                     "--benches", benches)
+
+
+def collect_and_write(case, benches, tmp_path):
+    results = tmp_path / "results.json"
+    done = collect(case, benches, results)
+    assert done.returncode == 0, done.stderr
+    document = tmp_path / "crossings.rst"
+    done = crossings("doc", results, document)
+    assert done.returncode == 0, done.stderr
+    return json.loads(results.read_text()), document.read_text(), done.stdout
+
+
+# known runs
+
+def test_known_runs_give_known_datasheet(tmp_path):
+    results, document, summary = collect_and_write("crossings_known", "testmux ccii", tmp_path)
+    expected = (ROOT / CASES / "crossings_known.rst").read_text()
+    assert document == expected
+    assert summary.strip() == "crossings: 4 runs, 2 met, 2 missed, 0 failed"
+
+
+def test_known_runs_keep_every_figure_and_verdict(tmp_path):
+    results, _, _ = collect_and_write("crossings_known", "testmux ccii", tmp_path)
+    runs = {(run["crossing"], run["bench"]): run for run in results["runs"]}
+    assert len(runs) == 4
+
+    ccii = runs["ff_hot_2v4", "ccii"]
+    assert ccii["status"] == "missed"
+    assert [point["point"] for point in ccii["points"]] == ["iload=0.2m", "iload=20m"]
+    assert ccii["points"][0]["figures"] == [["peaking_db", "2.9"], ["bandwidth_khz", "1502.1"]]
+    row = ccii["rows"][0]
+    assert (row["name"], row["figure"], row["value"], row["unit"], row["limit"], row["point"]) == \
+        ("sense_stability", "ccii.peaking_db", "2.9", "dB", "at most 2.3", "iload=0.2m")
+    assert runs["sf_cold_2v4", "testmux"]["status"] == "met"
+
+
+# crashes
+
+def test_crashed_and_silent_benches_are_failures(tmp_path):
+    results, document, summary = collect_and_write("crossings_crash", "startup testmux", tmp_path)
+    runs = {run["bench"]: run for run in results["runs"]}
+    assert runs["startup"]["status"] == "failed"
+    assert any("timestep too small" in problem for problem in runs["startup"]["problems"])
+    assert runs["testmux"]["status"] == "failed"
+    assert "no figure printed" in runs["testmux"]["problems"]
+    assert "signoff exited 139" in runs["testmux"]["problems"]
+
+    findings = document.split("3. Misses and failures", 1)[1]
+    assert "- ``startup`` at ss_cold_3v6 failed:" in findings
+    assert "- ``testmux`` at ss_cold_3v6 failed: no figure printed" in findings
+    assert summary.strip() == "crossings: 2 runs, 0 met, 0 missed, 2 failed"
+
+
+def test_unread_line_fails_the_run(tmp_path):
+    runs = tmp_path / "runs" / "ss_cold_3v6"
+    runs.mkdir(parents=True)
+    (runs / "testmux.log").write_text(
+        "testmux ss_cold_3v6: delta_pct_fs=9e-05\n"
+        "row test_mode, met on the schematic: 9e-05 % FS (at most 0.5) at ss_cold_3v6\n"
+        "Traceback (most recent call last):\n")
+    (runs / "testmux.rc").write_text("0\n")
+    results = tmp_path / "results.json"
+    done = crossings("collect", CASES / "crossings_crash" / "config.toml", tmp_path / "runs", results,
+                     "--benches", "testmux")
+    assert done.returncode == 0, done.stderr
+    run = json.loads(results.read_text())["runs"][0]
+    assert run["status"] == "failed"
+    assert run["problems"] == ["line 3: unparsed line 'Traceback (most recent call last):'"]
+
+
+# missing and garbled results
+
+def test_missing_run_stops_with_its_path(tmp_path):
+    done = collect("crossings_missing", "release", tmp_path / "results.json")
+    assert done.returncode == 1
+    assert "crossings_missing/runs/tt_rc_high/release.rc: missing" in done.stderr
+    assert not (tmp_path / "results.json").exists()
+
+
+def test_garbled_exit_status_stops_with_its_path(tmp_path):
+    done = collect("crossings_garbled_exit", "reg", tmp_path / "results.json")
+    assert done.returncode == 1
+    assert "reg.rc: garbled exit status 'Killed'" in done.stderr
+
+
+def test_garbled_results_file_stops(tmp_path):
+    document = tmp_path / "crossings.rst"
+    done = crossings("doc", CASES / "crossings_garbled.json", document)
+    assert done.returncode == 1
+    assert "crossings_garbled.json: garbled, line 3" in done.stderr
+    assert not document.exists()
+
+
+def test_results_file_without_a_run_stops(tmp_path):
+    results, _, _ = collect_and_write("crossings_known", "testmux ccii", tmp_path)
+    results["runs"].pop()
+    trimmed = tmp_path / "trimmed.json"
+    trimmed.write_text(json.dumps(results))
+    done = crossings("doc", trimmed, tmp_path / "again.rst")
+    assert done.returncode == 1
+    assert "no result for ccii at ff_hot_2v4" in done.stderr
