@@ -48,7 +48,8 @@ signoff: $(VENV)/.stamp layout
 	done
 
 table: $(VENV)/.stamp
-	$(PYTHON) tools/results_table.py build/signoff/mudsense/spec/values.csv README.md
+	$(PYTHON) tools/results_table.py build/signoff/mudsense/spec/values.csv \
+	    build/signoff/sense_core/spec/values.csv README.md
 
 # the datasheet curves in doc/img, drawn from the same run
 plots: $(VENV)/.stamp layout

@@ -8,7 +8,11 @@ import pathlib
 import sys
 import tomllib
 
-CONFIGS = [pathlib.Path("signoff/mudsense.limits.toml"), pathlib.Path("signoff/mudsense.toml")]
+CONFIGS = {
+    "mudsense": [pathlib.Path("signoff/mudsense.limits.toml"), pathlib.Path("signoff/mudsense.toml")],
+    "sense_core": [pathlib.Path("signoff/sense_core.limits.toml"), pathlib.Path("signoff/sense_core.toml")],
+}
+SOURCES = {"schematic": "schematic", "layout": "extracted core"}
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 
@@ -53,28 +57,39 @@ def value_text(records):
                      for record in records)
 
 
-def build_table(values_path, run_name):
-    specs = [spec for config in CONFIGS
-             for spec in tomllib.loads(config.read_text(encoding="utf-8")).get("spec", [])]
-    rows = read_rows(values_path)
-    status = read_status(pathlib.Path(values_path).with_name("table.md"))
+def source_text(records):
+    kinds = sorted({record.get("netlist", "") for record in records})
+    if not kinds or "" in kinds:
+        return "not run"
+    return " and ".join(SOURCES.get(kind, kind) for kind in kinds)
 
+
+def build_table(values_paths):
     lines = [
-        f"Figures from the signoff run `{run_name}` on the schematic (transistor level); "
-        "written by tools/results_table.py from that run's spec/values.csv and spec/table.md.",
+        "Figures from the signoff runs " + " and ".join(f"`{path.parent.parent.name}`" for path in values_paths)
+        + ", at transistor level, with the source of each row: the schematic, or the schematic "
+        "with the extracted sense core; written by tools/results_table.py from each run's "
+        "spec/values.csv and spec/table.md.",
         "",
-        "| Row | Figure | Limit | Unit | At tt | Worst corner | Status |",
-        "|---|---|---|---|---|---|---|",
+        "| Row | Figure | Limit | Unit | At tt | Worst corner | Source | Status |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for spec in specs:
-        records = rows.get(spec["name"], [])
-        typical = [record for record in records if record["where"].split()[0] == "tt"]
-        worst = max(records, key=lambda record: _badness(spec, float(record["value"])), default=None)
-        worst_text = f"{float(worst['value']):.4g} ({worst['where']})" if worst else "not run"
-        kind = " (stretch)" if spec.get("stretch") else ""
-        lines.append(
-            f"| {spec['name']}{kind} | {spec['figure']} | {limit_text(spec)} | {spec.get('unit', '')} "
-            f"| {value_text(typical)} | {worst_text} | {status.get(spec.get('about', ''), 'not run')} |")
+    for values_path in values_paths:
+        run_name = values_path.parent.parent.name
+        specs = [spec for config in CONFIGS[run_name]
+                 for spec in tomllib.loads(config.read_text(encoding="utf-8")).get("spec", [])]
+        rows = read_rows(values_path)
+        status = read_status(values_path.with_name("table.md"))
+        for spec in specs:
+            records = rows.get(spec["name"], [])
+            typical = [record for record in records if record["where"].split()[0] == "tt"]
+            worst = max(records, key=lambda record: _badness(spec, float(record["value"])), default=None)
+            worst_text = f"{float(worst['value']):.4g} ({worst['where']})" if worst else "not run"
+            kind = " (stretch)" if spec.get("stretch") else ""
+            lines.append(
+                f"| {spec['name']}{kind} | {spec['figure']} | {limit_text(spec)} | {spec.get('unit', '')} "
+                f"| {value_text(typical)} | {worst_text} | {source_text(records)} "
+                f"| {status.get(spec.get('about', ''), 'not run')} |")
     return "\n".join(lines)
 
 
@@ -85,15 +100,21 @@ def _badness(spec, value):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: results_table.py VALUES_CSV README", file=sys.stderr)
+    if len(argv) < 3:
+        print("usage: results_table.py VALUES_CSV [VALUES_CSV ...] README", file=sys.stderr)
         return 2
-    values_path, readme_path = pathlib.Path(argv[1]), pathlib.Path(argv[2])
-    if not values_path.is_file():
-        print(f"results_table: {values_path} is missing; run signoff first", file=sys.stderr)
-        return 1
+    values_paths = [pathlib.Path(arg) for arg in argv[1:-1]]
+    readme_path = pathlib.Path(argv[-1])
+    for values_path in values_paths:
+        if not values_path.is_file():
+            print(f"results_table: {values_path} is missing; run signoff first", file=sys.stderr)
+            return 1
+        if values_path.parent.parent.name not in CONFIGS:
+            print(f"results_table: no configuration for the run {values_path.parent.parent.name}",
+                  file=sys.stderr)
+            return 1
 
-    table = build_table(values_path, values_path.parent.parent.name)
+    table = build_table(values_paths)
     readme = readme_path.read_text(encoding="utf-8")
     if BEGIN not in readme or END not in readme:
         print(f"results_table: {readme_path} has no results markers", file=sys.stderr)
