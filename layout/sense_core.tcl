@@ -246,8 +246,8 @@ proc row_pad {row w {pmos 1}} {
 # riser positions, one for each net that crosses rows
 array set rise {
     Y 3.0  FOLDM 5.5  FOLLOW 12.0  X 15.0  JXMID 20.0  SINKMID 25.0
-    COPYMID 31.0  COPY 33.0  JCMID 38.0  NCAS 45.0  CTRL_SINK 49.5
-    NCASLOW 52.0  JDMID 60.0  IB 65.0  PCAS 78.0  INMID 100.0
+    COPYMID 31.0  COPY 33.0  JCMID 38.0  NCAS 55.0  CTRL_SINK 49.5
+    NCASLOW 60.0  JDMID 62.0  IB 70.0  PCAS 78.0  INMID 100.0
     ZMID 102.0  DMID 104.0  ISNS 110.0  VSS 120.0  PBIAS 130.0
     NBIAS 140.0  FOLD 144.0  CTRL 148.0  VIN 300.0
 }
@@ -434,7 +434,7 @@ set x_kc_end [expr {$x - $gap_n}]
 
 # start-up sink on COPY
 set x_st $x
-set size [draw_mos startup nfet_g5v0d10v5 1 1 $x $y_f {COPY VSS} STARTUP]
+set size [draw_mos startup nfet_g5v0d10v5 1 8 $x $y_f {COPY VSS} STARTUP]
 set x [expr {$x + [lindex $size 0] + $gap_n}]
 set x_st_end [expr {$x - $gap_n}]
 
