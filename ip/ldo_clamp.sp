@@ -40,7 +40,8 @@ XMPO  CS   D1    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=2.9 as=2
 XMPC  GATE PC    CS   VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ cascode, holds the ratio over the gate swing
 
 * shunt
-XMSH  VOUT GATE  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 mult=1 m=1 $ 13 mA at ss_hot with VOUT at 1.89 V, light gate
+XRG   GATE SHG   VSS  sky130_fd_pr__res_high_po w=5.73 l=1 mult=1 m=1 $ gate link, the loop break of the clamp testbench
+XMSH  VOUT SHG   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 mult=1 m=1 $ 13 mA at ss_hot with VOUT at 1.89 V, light gate
 
 * Miller compensation
 * XCC and XRZ damp the loop of the shunt and the 100 pF above 0.3 mA.
