@@ -39,17 +39,25 @@ XMP1C D1   PC    X1   VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=2.9 as=2
 XMPO  CS   D1    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ two units of XMP1 against XMK
 XMPC  GATE PC    CS   VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ cascode, holds the ratio over the gate swing
 
+* gate floor
+* XMFL holds GATE at 0.3 to 0.42 V while the clamp is idle, 0.3 V or more
+* below the shunt's threshold, so that the shunt starts sooner on a release.
+* It supplies what XMK draws beyond the mirror's current and turns off once
+* the pair lifts GATE. The level is the drop on XRF, set by IB like XROFF.
+XMPF  FLR  PD    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ 5 uA, one unit against the two of XMPB
+XRF   FLR  FLD   VSS  sky130_fd_pr__res_high_po w=0.35 l=90 mult=1 m=1 $ 91 kOhm, 0.45 V at 5 uA
+XMFD  FLD  FLD   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ diode, matched to XMFL
+XMFL  VIN  FLR   GATE VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ follower, off once the pair drives GATE
+
 * shunt
 XRG   GATE SHG   VSS  sky130_fd_pr__res_high_po w=5.73 l=1 mult=1 m=1 $ gate link, the loop break of the clamp testbench
 XMSH  VOUT SHG   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 mult=1 m=1 $ 13 mA at ss_hot with VOUT at 1.89 V, light gate
 
 * Miller compensation
-* XCC and XRZ damp the loop of the shunt and the 100 pF above 0.3 mA.
-* XCC2 and XRZ2 add a zero near 1 MHz for the first tens of uA, where the
-* shunt's gm is small.
-XRZ   GATE CZ    VSS  sky130_fd_pr__res_high_po w=0.35 l=12 mult=1 m=1 $ 13 kOhm
-XCC   VOUT CZ    sky130_fd_pr__cap_mim_m3_1 w=19 l=19 mult=1 m=1 $ 0.73 pF
-XRZ2  GATE CZ2   VSS  sky130_fd_pr__res_high_po w=0.35 l=150 mult=1 m=1 $ 150 kOhm
-XCC2  VOUT CZ2   sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1 m=1 $ 0.98 pF
+* XRZ sets the gain from VOUT to GATE above the zero, and with the shunt's
+* gate capacitance a pole, so it is kept low enough that the loop crosses
+* over below 52 MHz at 13 mA. XCC then puts the zero low enough for 0.3 mA.
+XRZ   GATE CZ    VSS  sky130_fd_pr__res_high_po w=0.35 l=7 mult=1 m=1 $ 8 kOhm
+XCC   VOUT CZ    sky130_fd_pr__cap_mim_m3_1 w=29 l=29 mult=1 m=1 $ 1.7 pF
 
 .ends ldo_clamp
