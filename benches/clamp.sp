@@ -88,7 +88,7 @@ meas ac t180 find tdb when tph=-180 fall=1
 * circuit's own draw from VOUT, else the pass device still conducts.
 let igate  = abs(ac1.i(VPROBE)[0])
 let valid  = 0
-if igate < 1n & op1.ishunt > op1.pushed - 0.25m
+if igate < 1n & op1.ishunt > op1.pushed - 0.25m & op1.ishunt > 10u
   let valid = 1
 end
 let pm     = -999
