@@ -8,8 +8,9 @@ at ss_hot (row release_overshoot, limit 5 %), against 4.70 % before.
 
 Cause: while the clamp is idle, XMK holds GATE near 0.1 V, and on a
 release GATE must climb to the shunt's threshold, 0.7 to 1 V over the
-corners, before the shunt conducts. The pair drives it with a current that grows with the
-overshoot, into the Miller capacitors, so the larger XCC delayed the shunt.
+corners, before the shunt conducts. The pair drives it with a current that
+grows with the overshoot, into the Miller capacitors, so the larger XCC
+delayed the shunt.
 The slow branch added to that delay while it gave little margin above 0.3
 mA of shunt current.
 
