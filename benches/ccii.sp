@@ -19,7 +19,8 @@ ISET   GSET   0      {iload/500}
 EPG    GBUF   0      GSET 0 1
 VAC    PG     GBUF   dc 0 ac 1m
 
-XDUT   VIN 0 VOUT PG ISNS VSNS 0 IB sense_core
+* start-up sink held off
+XDUT   VIN 0 VOUT PG ISNS VSNS 0 IB 0 sense_core
 
 * Z current meter and ADC input
 VZ     ISNS   VSNS   0

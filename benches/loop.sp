@@ -20,8 +20,9 @@ ILOAD  vout   0      {iload}
 * ------------------------------------------------------------------------------
 * Regulator, wired as in mudsense
 * ------------------------------------------------------------------------------
-XBIAS  vin 0 vref ib_ea ib_buf ib_cc ib_cl bias
+XBIAS  vin 0 vref ib_ea ib_buf ib_cc ib_cl ib_st bias
 XSS    vin 0 vref refss                  ldo_ss
+XSTART vin 0 vref ib_st pg refss startup ldo_start
 XEA    vin 0 vout refss vfb_ea eao ib_ea ldo_ea
 XBUF   vin 0 eao pg ib_buf               ldo_buf
 XPASS  vin pg vout                       ldo_pass
@@ -29,7 +30,7 @@ XFB    vout vfb 0                        ldo_fb
 XCOUT  vout 0                            ldo_cout
 XCL    vin 0 vout vfb refss ib_cl       ldo_clamp
 
-XCORE  vin 0 vout pg vsns vsns snsrtn ib_cc sense_core
+XCORE  vin 0 vout pg vsns vsns snsrtn ib_cc startup sense_core
 XDRV   vout 0 test sel selb              test_drv
 XMUX   vout 0 vsns atest sel selb        testmux
 

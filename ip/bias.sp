@@ -2,7 +2,7 @@
 * bias.sp -- VREF-referenced current bias
 * ==============================================================================
 
-.subckt bias VIN VSS VREF IB_EA IB_BUF IB_CC IB_CL
+.subckt bias VIN VSS VREF IB_EA IB_BUF IB_CC IB_CL IB_ST
 
 * reference current, VREF less one native Vgs over RREF
 XMN1  PB   VREF SRC  VSS sky130_fd_pr__nfet_05v0_nvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ wide, so Vgs stays near threshold and SRC near 0.75 V
@@ -24,5 +24,7 @@ XMP4  X4   PA   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1 ad=5.8 as=5.
 XMP4C IB_CC PB  X4   VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 $ unit cascode
 XMP5  X5   PA   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 $ unit mirror
 XMP5C IB_CL PB  X5   VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 $ unit cascode
+XMP6  X6   PA   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 $ unit mirror, the start-up block's copy
+XMP6C IB_ST PB  X6   VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 $ unit cascode
 
 .ends bias

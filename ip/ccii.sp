@@ -2,7 +2,7 @@
 * ccii.sp -- class A current conveyor, Y on VOUT, Z sourcing
 * ==============================================================================
 
-.subckt ccii VIN VSS Y X Z IB
+.subckt ccii VIN VSS Y X Z IB STARTUP
 
 * A native copy of the X diode would need a PMOS diode above 1.45 V, which
 * VIN of 2.4 V cannot give, so the X branch is copied below the shared
@@ -93,6 +93,13 @@ XMFB  FOLD   FOLD   Y      Y    sky130_fd_pr__pfet_g5v0d10v5 L=2  W=20  nf=1 ad=
 XMFS  FOLD   NBIAS  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 L=16 W=40  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58 mult=1  m=1  $ 2.5 uA
 XMF   CTRL   FOLD   FOLLOW Y    sky130_fd_pr__pfet_g5v0d10v5 L=2  W=40  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58 mult=1  m=1  $ short and wide, gm at FOLLOW over small gate area
 XME   CTRL   NBIAS  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 L=16 W=40  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58 mult=2  m=2  $ 5 uA fold current, matched to XMB8
+
+* start-up sink on the mirror gate
+* COPY carries about 30 pF of mirror gates and comes up at VIN, where only
+* the replica current pulls it down, 0.4 uA at 0.2 mA. XMST pulls it below
+* its operating point while STARTUP is high, so the diode brings it back
+* from below.
+XMST  COPY   STARTUP VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 L=8  W=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=1  m=1  $ 30 to 100 uA of mirror current while on, VSNS stays near its range
 
 * dominant pole of the sink loop
 * Five units, because the kit's MIM generator draws 30 by 30 um at most.

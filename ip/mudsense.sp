@@ -5,8 +5,9 @@
 .subckt mudsense VIN VSS VOUT VREF VSNS SNSRTN TEST ATEST
 
 * bias and soft start
-XBIAS  VIN VSS VREF IB_EA IB_BUF IB_CC IB_CL  bias
+XBIAS  VIN VSS VREF IB_EA IB_BUF IB_CC IB_CL IB_ST bias
 XSS    VIN VSS VREF REFSS               ldo_ss
+XSTART VIN VSS VREF IB_ST PG REFSS STARTUP ldo_start
 
 * regulation loop
 XEA    VIN VSS VOUT REFSS VFB EAO IB_EA ldo_ea
@@ -17,7 +18,7 @@ XCOUT  VOUT VSS                         ldo_cout
 XCL    VIN VSS VOUT VFB REFSS IB_CL     ldo_clamp
 
 * load-current sense, ISNS joined to VSNS here
-XCORE  VIN VSS VOUT PG VSNS VSNS SNSRTN IB_CC  sense_core
+XCORE  VIN VSS VOUT PG VSNS VSNS SNSRTN IB_CC STARTUP sense_core
 
 * test access
 XDRV   VOUT VSS TEST SEL SELB           test_drv

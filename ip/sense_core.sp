@@ -2,10 +2,10 @@
 * sense_core.sp -- replica, current conveyor and sense resistor
 * ==============================================================================
 
-.subckt sense_core VIN VSS VOUT PG ISNS VSNS SNSRTN IB
+.subckt sense_core VIN VSS VOUT PG ISNS VSNS SNSRTN IB STARTUP
 
 XREP  VIN PG X                 sense_replica
-XCONV VIN VSS VOUT X ISNS IB   ccii
+XCONV VIN VSS VOUT X ISNS IB STARTUP ccii
 XRES  VSNS SNSRTN              sense_res
 
 * estimated wire loads, removed once the core is drawn
