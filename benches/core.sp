@@ -23,7 +23,7 @@ IPASS  DRAIN  0      0.2m
 VPGOFF PGOFF  0      {vdd/2}
 EPG    PG     PGOFF  DRAIN VOUT 1000
 
-XDUT   VIN 0 VOUT PG ISNS VSNS 0 IB sense_core
+XDUT   VIN 0 VOUT PG ISNS VSNS 0 IB 0 sense_core
 
 * Z current meter and ADC input
 VZ     ISNS   VSNS   0

@@ -105,9 +105,4 @@ XMST  COPY   STARTUP VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 L=8  W=1   nf=1 ad=
 * Five units, because the kit's MIM generator draws 30 by 30 um at most.
 XCC   CTRL   VSS  sky130_fd_pr__cap_mim_m3_1 w=29 l=29 mult=5 m=5 $ 8.5 pF in all
 
-* estimated wire loads, removed once the core is drawn
-XCW1  FOLLOW VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1 m=1
-XCW2  COPY   VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1 m=1
-XCW3  CTRL   VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1 m=1
-
 .ends ccii

@@ -87,6 +87,14 @@ def resolve_core(cells, schematic):
         raise ValueError("the schematic has no sense_core")
     blocks = {name.upper(): (nets, model) for name, nets, model in core["instances"]}
 
+    # LVS cannot name a net that a symmetry leaves ambiguous (the sink units'
+    # two degeneration nodes), so a schematic net missing from the extraction
+    # matches any net that the extraction leaves unnamed.
+    extracted = set()
+    if "sense_core" in cells:
+        extracted = {net.lower() for _, nets, _ in cells["sense_core"]["instances"] for net in nets}
+    known = set()
+
     resolved = []
     for block_instance, device in CORE_DEVICES:
         if block_instance not in blocks:
@@ -101,7 +109,7 @@ def resolve_core(cells, schematic):
         _, device_nets, model = found[0]
         role = f"{block_instance.lower()}.{device.lower()}"
 
-        if "sense_core" not in cells:
+        if "sense_core" not in cells or "ccii" in cells:
             resolved.append((role, [(role, _kit_device(model))]))
             continue
 
@@ -111,16 +119,29 @@ def resolve_core(cells, schematic):
             if net in ports:
                 return ports[net].lower()
             return f"{block_instance.lower()}_{net.lower()}"
-        drain, gate, source = (flat(net) for net in device_nets[:3])
+        resolved.append((role, [flat(net) for net in device_nets[:3]], _kit_device(model)))
+        known.update(flat(net) for _, nets, _ in block["instances"] for net in nets)
 
+    if "sense_core" not in cells or "ccii" in cells:
+        return resolved
+
+    def same(schematic_net, extracted_net):
+        if schematic_net in extracted:
+            return schematic_net == extracted_net
+        return extracted_net not in known
+
+    found = []
+    for role, (drain, gate, source), kind in resolved:
         paths = []
         for name, nets, flat_model in cells["sense_core"]["instances"]:
             lowered = [net.lower() for net in nets[:3]]
-            if (_kit_device(flat_model) == _kit_device(model) and lowered[1] == gate
-                    and {lowered[0], lowered[2]} == {drain, source}):
-                paths.append((name.lower(), _kit_device(model)))
-        resolved.append((role, paths))
-    return resolved
+            if _kit_device(flat_model) != kind or not same(gate, lowered[1]):
+                continue
+            if ((same(drain, lowered[0]) and same(source, lowered[2]))
+                    or (same(drain, lowered[2]) and same(source, lowered[0]))):
+                paths.append((name.lower(), kind))
+        found.append((role, paths))
+    return found
 
 
 # ------------------------------------------------------------------------------

@@ -62,6 +62,12 @@ def test_devices_on_one_gate_and_source_split_by_drain():
     assert resolved["xconv.xmb7c"] == [("x27", "pfet_g5v0d10v5")]
 
 
+def test_unnamed_net_stands_for_a_net_missing_from_the_extraction():
+    resolved = dict(headroom.resolve_core(extracted(), schematic()))
+    assert resolved["xconv.xms2"] == [("x17", "nfet_g5v0d10v5")]
+    assert resolved["xconv.xms1"] == [("x15", "nfet_g5v0d10v5")]
+
+
 def test_missing_device_resolves_to_nothing():
     cells = extracted()
     cells["sense_core"]["instances"] = [entry for entry in cells["sense_core"]["instances"]

@@ -1,5 +1,6 @@
 * extracted core for the headroom tests: one finger a device, drains and
-* sources either way round, and two fingers of the follower feed
+* sources either way round, two fingers of the follower feed, and one
+* degeneration node left unnamed as LVS leaves a symmetric net
 .subckt sense_core VIN VSS VOUT PG ISNS VSNS SNSRTN IB STARTUP
 X0 X PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 ad=3.48 pd=24.58 as=3.48 ps=24.58 w=12 l=2
 X1 xconv_jxmid xconv_pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=28 l=16
@@ -18,7 +19,7 @@ X13 xconv_dmid xconv_pcas xconv_follow VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=8
 X14 xconv_ctrl xconv_fold xconv_follow VOUT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2
 X15 xconv_sinkmid xconv_ctrl xconv_deg1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8
 X16 xconv_shared xconv_ncas xconv_sinkmid VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2
-X17 xconv_deg2 xconv_ctrl xconv_sinkmid VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8
+X17 net_7_1 xconv_ctrl xconv_sinkmid VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8
 X18 xconv_copymid xconv_ctrl xconv_degk VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8
 X19 xconv_copy xconv_ncas xconv_copymid VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2
 X20 xconv_ctrl xconv_nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16
