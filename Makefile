@@ -90,7 +90,7 @@ headroom:
 
 # each block's shortest bench at the crossings of the corners, four at a time
 CROSSING_CONFIG  := crossings/crossings.toml
-CROSSING_BENCHES := sense ccii loop step reg release startup testmux headroom
+CROSSING_BENCHES := sense ccii loop step reg release clamp startup testmux headroom
 CROSSING_RUNS    := build/crossings/runs
 
 crossings: layout

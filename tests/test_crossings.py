@@ -4,6 +4,7 @@
 
 import json
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -54,6 +55,27 @@ def test_known_runs_keep_every_figure_and_verdict(tmp_path):
     assert (row["name"], row["figure"], row["value"], row["unit"], row["limit"], row["point"]) == \
         ("sense_stability", "ccii.peaking_db", "2.9", "dB", "at most 2.3", "iload=0.2m")
     assert runs["sf_cold_2v4", "testmux"]["status"] == "met"
+
+
+def test_extracted_cell_is_named_in_the_datasheet(tmp_path):
+    runs = tmp_path / "runs"
+    shutil.copytree(ROOT / CASES / "crossings_known" / "runs", runs)
+    for crossing in ("ff_hot_2v4", "sf_cold_2v4"):
+        for bench in ("testmux", "ccii"):
+            point = runs / crossing / bench / "spec" / bench / "point"
+            point.mkdir(parents=True)
+            (point / "cells.spice").write_text("* sense_core, extracted by Magic\n"
+                                               ".subckt sense_core VIN VSS\n.ends sense_core\n")
+    results = tmp_path / "results.json"
+    done = crossings("collect", CASES / "crossings_known" / "config.toml", runs, results,
+                     "--benches", "testmux ccii")
+    assert done.returncode == 0, done.stderr
+    assert all(run["extracted"] == ["sense_core"] for run in json.loads(results.read_text())["runs"])
+    document = tmp_path / "crossings.rst"
+    done = crossings("doc", results, document)
+    assert done.returncode == 0, done.stderr
+    text = " ".join(document.read_text().split())
+    assert "on the schematic (transistor level) with sense_core simulated from its extracted layout" in text
 
 
 # crashes

@@ -17,7 +17,8 @@ BLOCKS = {
     "loop":     "the regulation loop's stability",
     "step":     "the regulation loop's load step",
     "reg":      "the DC regulation",
-    "release":  "the clamp",
+    "release":  "the clamp on a load release",
+    "clamp":    "the clamp loop's stability",
     "startup":  "the bias and the soft start",
     "testmux":  "the test mux",
     "headroom": "the headroom of the sense core and the error amplifier",
@@ -31,6 +32,7 @@ ROW_DETAIL = re.compile(r"^(?P<value>\S+) ?(?P<unit>[^(]*?) \((?P<limit>at (?:mo
                         r" at (?P<where>[^;]+)(?:; (?P<spread>.+))?$")
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>\S+)$")
 TRAILER = re.compile(r"^Not a sign-off\. ")
+EXTRACTED = re.compile(r"^\* (?P<cell>\S+), extracted by ")
 
 
 class ResultError(Exception):
@@ -178,6 +180,18 @@ def judge(exit_status, points, rows, problems):
     return ("missed" if missed else "met"), problems
 
 
+def read_extracted(folder):
+    """Cells that the runs of one bench simulated from their extraction, as
+    signoff marks them in each run's cells.spice."""
+    cells = set()
+    for path in sorted(folder.glob("**/cells.spice")) if folder.is_dir() else []:
+        for line in path.read_text(encoding="utf-8", errors="replace").splitlines():
+            match = EXTRACTED.match(line)
+            if match:
+                cells.add(match["cell"])
+    return sorted(cells)
+
+
 def collect_run(runs, crossing, bench, figures_of):
     log_path = runs / crossing / f"{bench}.log"
     exit_status = read_exit(runs / crossing / f"{bench}.rc")
@@ -189,7 +203,8 @@ def collect_run(runs, crossing, bench, figures_of):
     points, rows, problems = parse_log(text, bench, crossing, figures_of)
     status, problems = judge(exit_status, points, rows, problems)
     return {"crossing": crossing, "bench": bench, "log": str(log_path), "exit": exit_status,
-            "status": status, "points": points, "rows": rows, "problems": problems}
+            "status": status, "points": points, "rows": rows, "problems": problems,
+            "extracted": read_extracted(runs / crossing / bench)}
 
 
 def collect(config, benches, runs, root):
@@ -318,6 +333,20 @@ def finding(run):
     return lines
 
 
+def netlist(runs):
+    """Where the runs' figures come from: the schematic, with the cells that
+    they simulated from their extraction."""
+    sets = {tuple(run.get("extracted", [])) for run in runs}
+    if sets == {()}:
+        return "on the schematic (transistor level)"
+    if len(sets) == 1:
+        cells = ", ".join(sets.pop())
+        return f"on the schematic (transistor level) with {cells} simulated from its extracted layout"
+    cells = ", ".join(sorted({cell for group in sets for cell in group}))
+    return (f"on the schematic (transistor level), some runs with {cells} simulated from the "
+            f"extracted layout and some without")
+
+
 def render(results):
     crossings = results["crossings"]
     runs = results["runs"]
@@ -334,7 +363,7 @@ def render(results):
 
     lines += heading("1. Crossings", "=")
     lines += paragraph(f"Each block's shortest testbench of ``signoff/mudsense.toml`` was run once by "
-                       f"``make crossings`` on the schematic (transistor level), without mismatch samples, "
+                       f"``make crossings`` {netlist(runs)}, without mismatch samples, "
                        f"at the {len(crossings)} crossings of process, supply, temperature and passives "
                        f"that the five locked corners leave out. They are defined in "
                        f"``{results['config']}`` and listed below.")

@@ -80,9 +80,14 @@ The project needs `signoff`, the sign-off command installed on the build
 machine (`signoff help`). It runs every testbench of `signoff/mudsense.toml`
 at the five locked corners and holds each figure to the specification's
 limits in `signoff/mudsense.limits.toml`, an unchanged copy of the locked
-file. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that every failing item is listed in `signoff/pending` with its reason, and
-the design is not signed off.
+file. The sense core, drawn in Magic, is simulated in every testbench of the
+whole circuit from its extracted netlist; the other blocks are schematics.
+`signoff/sense_core.toml` judges the drawn core alone, with the locked limits
+of `signoff/sense_core.limits.toml`: DRC (the kit's KLayout deck and Magic),
+LVS (Netgen) against the core's schematic, extraction, and the core
+testbench at the five corners. Only its last line `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending` with its reason, and the design is not signed off.
 
 ## 3. Getting started
 
@@ -94,7 +99,9 @@ SKY130 PDK under `$PDK_ROOT` and `signoff` on the PATH. Python packages
 |---|---|
 | `make` | runs `signoff run` on every configuration in `signoff/`, then writes the results table and the curves above |
 | `make test` | runs pytest, then `signoff run` on every configuration, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
+| `make layout` | draws the sense core in Magic from `layout/sense_core.tcl` into `build/layout/sense_core.gds` |
 | `make headroom` | prints Vds less Vdsat of the core and error amplifier devices at ss_cold and ff_hot |
+| `make crossings` | outside CI: each block's shortest testbench at the eighteen corner crossings of `crossings/crossings.toml`, written to `doc/crossings.rst` by `tools/crossings.py` |
 | `bash .ci/run` | the CI entry: installs what is missing, runs `make test`, prints `signoff/pending` and its wall time |
 
 ## 4. Ports
@@ -119,18 +126,19 @@ each device size beside it.
 
 | block | function |
 |---|---|
-| bias | currents from VREF over a res_high_po resistor, through a native follower |
+| bias | currents from VREF over a res_high_po resistor, through a native follower, and a copy IB_ST for ldo_start |
+| ldo_start | power-up holds: a bias-good signal from the bias copy and a VIN comparator against VREF holds PG at VIN and the soft start at 0 V, then a STARTUP pulse 7 to 13 us long starts the conveyor's mirror gate from below |
 | ldo_ss | soft start, an RC ramp of the reference from 0 V at every power-up |
 | ldo_ea | folded cascode with a degenerated native NMOS pair and Miller compensation |
 | ldo_buf | native NMOS follower that drives the pass gate |
 | ldo_pass | PMOS common source, 500 units of 12/2 um |
 | ldo_fb | res_high_po divider of three matched units, VFB = 2/3 VOUT |
 | ldo_cout | 100 pF of cap_mim_m3_1 |
-| ldo_clamp | fast shunt on VOUT that limits the overshoot of a load release |
+| ldo_clamp | fast shunt on VOUT that limits the overshoot of a load release, with a Miller capacitor and zero resistor for its own loop and a floor on the idle shunt gate |
 | sense_replica | one unit of the pass device |
-| ccii | class A current conveyor, Y on VOUT, X on the replica drain, Z into VSNS |
-| sense_res | 12.5 kOhm of res_high_po from matched units |
-| sense_core | replica, conveyor and resistor, with estimated wire loads |
+| ccii | class A current conveyor, Y on VOUT, X on the replica drain, Z into VSNS, with a start-up sink on the mirror gate |
+| sense_res | 12.5 kOhm of res_high_po from matched units, its body on VSS |
+| sense_core | replica, conveyor and resistor; the drawn cell of `layout/sense_core.tcl`, simulated from its extraction in every testbench |
 | test_drv | TEST inverters on VOUT |
 | testmux | NMOS-led transmission gates onto ATEST |
 
@@ -143,25 +151,30 @@ source from SNSRTN to VSS.
 
 | testbench | setup | figures |
 |---|---|---|
-| sense | DC loads of 0.2, 0.5, 1, 2, 5, 10, 15 and 20 mA | ierr_pct_fs, and vtrim_err_pct_fs after the two-point procedure of `mudsense/trim.py` on the 2 and 20 mA readings |
+| sense | DC loads of 0.2, 0.5, 1, 2, 5, 10, 15 and 20 mA, one operating point each | ierr_pct_fs, and vtrim_err_pct_fs after the two-point procedure of `mudsense/trim.py` on the 2 and 20 mA readings; with 30 mismatch samples at ss_cold and ff_hot, sense_mismatch_corners, a row of the project |
 | testmux | TEST low then high at 2 and 20 mA, ATEST through 1 kOhm into 50 pF | delta_pct_fs |
 | ccii | sense core alone, PG driven as a low-impedance voltage around the bias of a diode-connected replica unit | peaking_db of the Z current, 1 kHz to 1 GHz; with 30 mismatch samples at tt, sense_stability_mismatch, a row of the project |
 | reg | DC load sweep at VIN 2.4, 3.3 and 3.6 V | vout_err_pct; with 30 mismatch samples at tt, vout_mismatch, a row of the project |
 | step | 2 to 20 mA in 1 us | undershoot_mv, settle_us |
 | release | 20 to 2 mA and 20 to 0.2 mA in 1 us | peak_pct, a row of the project |
 | loop | Tian's injection at VFB | pm_deg, ugf_mhz, gm_db |
-| startup | VIN ramp from 0 in 10 us | settle_us, overshoot_pct |
+| startup | VIN ramps from 0 in 10 us, in 1 us, in 100 us, and in 10 us with VREF arriving 30 us late, at 0.2 and 20 mA | settle_us, overshoot_pct; fast_overshoot_pct, fast_settle_us, late_overshoot_pct, late_settle_us (from VREF's arrival) and sense_settle_us (the sense current within 1 % of its final value), rows of the project; slow_overshoot_pct printed |
+| line | VIN steps from 2.4 to 3.6 V and back with 10 us edges, then with 1 us edges, at 0.2 and 20 mA | dev_pct (10 us edges), line_transient, a row of the project; fast_peak_pct and fast_under_mv (1 us edges) printed |
+| clamp | 0.2 mA of load and 0.5, 5 or 13 mA pushed into VOUT, Tian's injection at the link between the clamp's gate node and the shunt gate | pm_deg, clamp_phase_margin, a row of the project; ugf_mhz, gm_db, shunt_ma printed |
 | iq | 100 us transient at 0.2 mA | iq_ua; with 30 mismatch samples at tt, iq_mismatch, a row of the project |
-| headroom | ss_cold with VOUT 3% low at 20 mA, ff_hot at 0.2 mA | min_margin_mv, a row of the project |
+| headroom | a command bench (`python3 -m mudsense.headroom`) that writes its deck from `benches/headroom.sp`: ss_cold with VOUT 3% low at 20 mA, ff_hot at 0.2 mA. It finds each listed device of the sense core by its drain, gate and source nets, so that it reads the extracted core too, and prints a failing figure when one is missing | min_margin_mv, devices_listed, devices_read; rows headroom and, with 30 mismatch samples at ss_cold and ff_hot, headroom_mismatch of the project |
+| core | `signoff/sense_core.toml`: the sense core alone beside the pass device, VOUT held at 1.8 V, PG servoed so that the pass drain sits at VOUT, pass currents of 0.2 to 20 mA | ierr_pct_fs, the locked row of the drawn core |
 
 ## 7. Repository
 
 | path | contents |
 |---|---|
 | `ip/` | one subcircuit a block, and the top |
+| `layout/` | the Magic Tcl script that draws the sense core |
+| `crossings/` | the configuration of the crossings run |
 | `benches/` | ngspice testbenches |
-| `mudsense/` | the two-point trim procedure |
+| `mudsense/` | the two-point trim procedure and the headroom command bench |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `tools/` | the generators of the results table and of the curves in `doc/img/` |
-| `doc/` | design review record and design notes |
+| `tools/` | the generators of the results table, of the curves and layout picture in `doc/img/` and of `doc/crossings.rst` |
+| `doc/` | design review record, the crossings run, and design notes on each failure in `doc/failures/` |
