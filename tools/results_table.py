@@ -5,6 +5,7 @@
 
 import csv
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -12,7 +13,8 @@ CONFIGS = {
     "mudsense": [pathlib.Path("signoff/mudsense.limits.toml"), pathlib.Path("signoff/mudsense.toml")],
     "sense_core": [pathlib.Path("signoff/sense_core.limits.toml"), pathlib.Path("signoff/sense_core.toml")],
 }
-SOURCES = {"schematic": "schematic", "layout": "extracted core"}
+SOURCES = {"schematic": "schematic", "layout": "extracted layout"}
+EXTRACTED = re.compile(r"^\* (?P<cell>\S+), extracted by ")
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 
@@ -57,19 +59,40 @@ def value_text(records):
                      for record in records)
 
 
-def source_text(records):
+def read_extracted(bench_folder):
+    """Cells that a bench's runs simulated from their extraction, as signoff
+    marks them at the head of each run's cells.spice."""
+    cells = set()
+    for path in sorted(bench_folder.glob("*/cells.spice")) if bench_folder.is_dir() else []:
+        for line in path.read_text(encoding="utf-8", errors="replace").splitlines():
+            match = EXTRACTED.match(line)
+            if match:
+                cells.add(match["cell"])
+    return sorted(cells)
+
+
+def source_text(records, extracted):
     kinds = sorted({record.get("netlist", "") for record in records})
     if not kinds or "" in kinds:
         return "not run"
-    return " and ".join(SOURCES.get(kind, kind) for kind in kinds)
+    texts = []
+    for kind in kinds:
+        text = SOURCES.get(kind, kind)
+        if kind == "schematic" and extracted:
+            text += " with " + ", ".join(extracted) + " extracted"
+        texts.append(text)
+    return " and ".join(texts)
 
 
 def build_table(values_paths):
     lines = [
         "Figures from the signoff runs " + " and ".join(f"`{path.parent.parent.name}`" for path in values_paths)
-        + ", at transistor level, with the source of each row: the schematic, or the schematic "
-        "with the extracted sense core; written by tools/results_table.py from each run's "
-        "spec/values.csv and spec/table.md.",
+        + ", at transistor level; written by tools/results_table.py from each run's "
+        "spec/values.csv and spec/table.md. The Source column gives each row's netlist: the "
+        "extracted layout, or the schematic with the cells that the row's testbench simulated "
+        "from their extraction, read from the head of each run's cells.spice. signoff's status "
+        "of a row of the whole circuit says 'on the schematic' because its other blocks are "
+        "schematics.",
         "",
         "| Row | Figure | Limit | Unit | At tt | Worst corner | Source | Status |",
         "|---|---|---|---|---|---|---|---|",
@@ -88,7 +111,8 @@ def build_table(values_paths):
             kind = " (stretch)" if spec.get("stretch") else ""
             lines.append(
                 f"| {spec['name']}{kind} | {spec['figure']} | {limit_text(spec)} | {spec.get('unit', '')} "
-                f"| {value_text(typical)} | {worst_text} | {source_text(records)} "
+                f"| {value_text(typical)} | {worst_text} "
+                f"| {source_text(records, read_extracted(values_path.parent / spec['figure'].split('.')[0]))} "
                 f"| {status.get(spec.get('about', ''), 'not run')} |")
     return "\n".join(lines)
 
