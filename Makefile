@@ -88,16 +88,17 @@ headroom:
 	signoff sim signoff/mudsense.toml headroom --corner ss_cold
 	signoff sim signoff/mudsense.toml headroom --corner ff_hot
 
-# each block's shortest bench at the crossings of the corners, four at a time
+# each block's shortest bench at the crossings of the corners, CROSSING_JOBS at a time
 CROSSING_CONFIG  := crossings/crossings.toml
 CROSSING_BENCHES := sense ccii loop step reg release clamp startup testmux headroom
 CROSSING_RUNS    := build/crossings/runs
+CROSSING_JOBS    ?= 4
 
 crossings: layout
 	rm -rf build/crossings
 	@corners=$$(python3 tools/crossings.py corners $(CROSSING_CONFIG)) || exit 1; \
 	start=$$(date +%s); \
-	$(MAKE) --no-print-directory -j4 crossing-runs CROSSINGS="$$corners" || exit 1; \
+	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) crossing-runs CROSSINGS="$$corners" || exit 1; \
 	echo "crossings: runs took $$(( $$(date +%s) - start )) s"
 	python3 tools/crossings.py collect $(CROSSING_CONFIG) $(CROSSING_RUNS) build/crossings/results.json \
 	    --benches "$(CROSSING_BENCHES)"

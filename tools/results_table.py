@@ -80,6 +80,9 @@ def source_text(records, extracted):
         text = SOURCES.get(kind, kind)
         if kind == "schematic" and extracted:
             text += " with " + ", ".join(extracted) + " extracted"
+        elif kind == "configured" and extracted:
+            # a testbench of the drawn cells alone, as the configuration lists them
+            text = "extracted layout of " + ", ".join(extracted)
         texts.append(text)
     return " and ".join(texts)
 

@@ -32,41 +32,51 @@ typical corner and at the worst corner or sample. A row whose figure
 misses, or whose part is not built yet, stands in `signoff/pending`.
 
 <!-- results: begin -->
-Figures from the signoff run `mudsense` on the schematic (transistor level); written by tools/results_table.py from that run's spec/values.csv and spec/table.md.
+Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; written by tools/results_table.py from each run's spec/values.csv and spec/table.md. The Source column gives each row's netlist: the extracted layout, or the schematic with the cells that the row's testbench simulated from their extraction, read from the head of each run's cells.spice. signoff's status of a row of the whole circuit says 'on the schematic' because its other blocks are schematics.
 
-| Row | Figure | Limit | Unit | At tt | Worst corner | Status |
-|---|---|---|---|---|---|---|
-| sense_typical | sense.ierr_pct_fs | <= 2 | % FS | 0.07106 | 0.07106 (tt) | met on the schematic |
-| sense_untrimmed | sense.ierr_pct_fs | <= 2 | % FS | 0.07106 | 0.09095 (ff_cold) | met on the schematic |
-| sense_mismatch | sense.ierr_pct_fs | <= 4 | % FS | 0.1193 to 2.921 over 30 samples | 2.921 (tt sample 3) | met on the schematic |
-| sense_trimmed | sense.vtrim_err_pct_fs | <= 1 | % FS | 0.01669 | 0.01669 (tt) | met on the schematic |
-| test_mode | testmux.delta_pct_fs | <= 0.5 | % FS | 0.000144 | 0.00112 (ss_hot) | met on the schematic |
-| sense_stability | ccii.peaking_db | <= 2.3 | dB | 0 (iload=0.2m), 0 (iload=20m) | 0 (tt iload=0.2m) | met on the schematic |
-| vout | reg.vout_err_pct | <= 3 | % | 0.0801 (vdd=2.4), 0.05957 (vdd=3.3), 0.05505 (vdd=3.6) | 0.1467 (ff_hot vdd=3.6) | met on the schematic |
-| undershoot | step.undershoot_mv | <= 300 | mV | 114.6 | 158.3 (ss_hot) | met on the schematic |
-| settling | step.settle_us | <= 5 | us | 1.468 | 1.857 (ss_hot) | met on the schematic |
-| phase_margin | loop.pm_deg | >= 45 | deg | 78.56 (iload=0.2m), 87.65 (iload=20m) | 75.27 (ff_hot iload=0.2m) | met on the schematic |
-| startup_time | startup.settle_us | <= 50 | us | 11.81 (iload=0.2m), 11.91 (iload=20m) | 17.49 (ss_hot iload=20m) | met on the schematic |
-| startup_overshoot | startup.overshoot_pct | <= 5 | % | 0.03689 (iload=0.2m), 0 (iload=20m) | 1.221 (ff_hot iload=0.2m) | met on the schematic |
-| iq | iq.iq_ua | <= 500 | uA | 334.6 | 334.6 (tt) | met on the schematic |
-| model_agreement | model.agree_10ma_pct_fs | <= 0.5 | % FS | not run | not run | not measured |
-| dynamic_range (stretch) | model.dr_db | >= 70 | dB | not run | not run | not measured (stretch) |
-| temperature_trim (stretch) | model.temp_err_pct_fs | <= 0.5 | % FS | not run | not run | not measured (stretch) |
-| logic_bench | logic.failures | <= 0 |  | not run | not run | not measured |
-| logic_setup | flow.setup_slack_ns | >= 0 | ns | not run | not run | not measured |
-| logic_hold | flow.hold_slack_ns | >= 0 | ns | not run | not run | not measured |
-| logic_routing | flow.violations | <= 0 |  | not run | not run | not measured |
-| release_overshoot | release.peak_pct | <= 5 | % | 3.787 | 4.694 (ss_hot) | met on the schematic |
-| headroom | headroom.min_margin_mv | >= 0 | mV | not run | 22.74 (ff_hot) | met on the schematic |
-| sense_stability_mismatch | ccii.peaking_db | <= 2.3 | dB | 0 to 0 over 30 samples at 2 points each | 0 (tt iload=0.2m sample 1) | met on the schematic |
-| vout_mismatch | reg.vout_err_pct | <= 1.5 | % | 0.04759 to 0.6975 over 30 samples at 3 points each | 0.6975 (tt vdd=3.6 sample 5) | met on the schematic |
-| iq_mismatch | iq.iq_ua | <= 500 | uA | 317.1 to 357.2 over 30 samples | 357.2 (tt sample 25) | met on the schematic |
+| Row | Figure | Limit | Unit | At tt | Worst corner | Source | Status |
+|---|---|---|---|---|---|---|---|
+| sense_typical | sense.ierr_pct_fs | <= 2 | % FS | 0.07129 | 0.07129 (tt) | schematic with sense_core extracted | met on the schematic |
+| sense_untrimmed | sense.ierr_pct_fs | <= 2 | % FS | 0.07129 | 0.09097 (ff_cold) | schematic with sense_core extracted | met on the schematic |
+| sense_mismatch | sense.ierr_pct_fs | <= 4 | % FS | 0.05885 to 2.404 over 30 samples | 2.404 (tt sample 10) | schematic with sense_core extracted | met on the schematic |
+| sense_trimmed | sense.vtrim_err_pct_fs | <= 1 | % FS | 0.01668 | 0.01668 (tt) | schematic with sense_core extracted | met on the schematic |
+| test_mode | testmux.delta_pct_fs | <= 0.5 | % FS | 0.000146 | 0.00106 (ss_hot) | schematic with sense_core extracted | met on the schematic |
+| sense_stability | ccii.peaking_db | <= 2.3 | dB | 0 (iload=0.2m), 0 (iload=20m) | 0 (tt iload=0.2m) | extracted layout of sense_core | met |
+| vout | reg.vout_err_pct | <= 3 | % | 0.08017 (vdd=2.4), 0.05964 (vdd=3.3), 0.05497 (vdd=3.6) | 0.1449 (ff_hot vdd=3.6) | schematic with sense_core extracted | met on the schematic |
+| undershoot | step.undershoot_mv | <= 300 | mV | 114.6 | 158.3 (ss_hot) | schematic with sense_core extracted | met on the schematic |
+| settling | step.settle_us | <= 5 | us | 1.468 | 1.857 (ss_hot) | schematic with sense_core extracted | met on the schematic |
+| phase_margin | loop.pm_deg | >= 45 | deg | 78.51 (iload=0.2m), 87.64 (iload=20m) | 75.9 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
+| startup_time | startup.settle_us | <= 50 | us | 18.83 (iload=0.2m), 18.94 (iload=20m) | 24.69 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
+| startup_overshoot | startup.overshoot_pct | <= 5 | % | 0.03683 (iload=0.2m), 0 (iload=20m) | 0.1449 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
+| iq | iq.iq_ua | <= 500 | uA | 369.9 | 369.9 (tt) | schematic with sense_core extracted | met on the schematic |
+| model_agreement | model.agree_10ma_pct_fs | <= 0.5 | % FS | not run | not run | not run | not measured |
+| dynamic_range (stretch) | model.dr_db | >= 70 | dB | not run | not run | not run | not measured (stretch) |
+| temperature_trim (stretch) | model.temp_err_pct_fs | <= 0.5 | % FS | not run | not run | not run | not measured (stretch) |
+| logic_bench | logic.failures | <= 0 |  | not run | not run | not run | not measured |
+| logic_setup | flow.setup_slack_ns | >= 0 | ns | not run | not run | not run | not measured |
+| logic_hold | flow.hold_slack_ns | >= 0 | ns | not run | not run | not run | not measured |
+| logic_routing | flow.violations | <= 0 |  | not run | not run | not run | not measured |
+| release_overshoot | release.peak_pct | <= 5 | % | 3.601 | 4.597 (ss_hot) | schematic with sense_core extracted | met on the schematic |
+| headroom | headroom.min_margin_mv | >= 0 | mV | not run | 23.37 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| sense_stability_mismatch | ccii.peaking_db | <= 2.3 | dB | 0 to 0 over 30 samples at 2 points each | 0 (tt iload=0.2m sample 1) | extracted layout of sense_core | met |
+| vout_mismatch | reg.vout_err_pct | <= 1.5 | % | 0.04833 to 0.7162 over 30 samples at 3 points each | 0.7162 (tt vdd=3.6 sample 9) | schematic with sense_core extracted | met on the schematic |
+| iq_mismatch | iq.iq_ua | <= 500 | uA | 345 to 387 over 30 samples | 387 (tt sample 25) | schematic with sense_core extracted | met on the schematic |
+| sense_mismatch_corners | sense.ierr_pct_fs | <= 4 | % FS | not run | 2.79 (ss_cold sample 10) | schematic with sense_core extracted | met on the schematic |
+| headroom_mismatch | headroom.min_margin_mv | >= 0 | mV | not run | 1.185 (ff_hot sample 16) | schematic with sense_core extracted | met on the schematic |
+| clamp_phase_margin | clamp.pm_deg | >= 45 | deg | 53.82 (push=0.5m), 56.21 (push=5m), 55.25 (push=13m) | 51.3 (ff_hot push=0.5m) | schematic with sense_core extracted | met on the schematic |
+| startup_fast | startup.fast_overshoot_pct | <= 5 | % | 0.03683 (iload=0.2m), 0 (iload=20m) | 0.1449 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
+| startup_fast_time | startup.fast_settle_us | <= 50 | us | 13.52 (iload=0.2m), 13.6 (iload=20m) | 16.95 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
+| startup_late_vref | startup.late_overshoot_pct | <= 5 | % | 0.03683 (iload=0.2m), 0 (iload=20m) | 0.1449 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
+| startup_late_vref_time | startup.late_settle_us | <= 50 | us | 13.53 (iload=0.2m), 13.61 (iload=20m) | 16.71 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
+| sense_startup | startup.sense_settle_us | <= 50 | us | 37.19 (iload=0.2m), 19.26 (iload=20m) | 43.79 (ss_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
+| line_transient | line.dev_pct | <= 3 | % | 2.131 (iload=0.2m), 2.269 (iload=20m) | 2.93 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
+| core_sense | core.ierr_pct_fs | <= 2 | % FS | 0.03372 | 0.08354 (ff_cold) | extracted layout | met |
 <!-- results: end -->
 
 ### Curves
 
 The curves below are drawn by `tools/plots.py` (`make plots`) from the same
-signoff run `mudsense` as the table, on the schematic.
+signoff run `mudsense` as the table, on the schematic with the sense core extracted.
 
 ![Sense current error before trim and sense voltage error after the two-point trim, five corners and 30 mismatch samples at tt](doc/img/sense_error.png)
 
@@ -142,7 +152,35 @@ each device size beside it.
 | test_drv | TEST inverters on VOUT |
 | testmux | NMOS-led transmission gates onto ATEST |
 
-## 6. Testbenches
+## 6. Sense core layout
+
+`layout/sense_core.tcl` draws the sense core in Magic from the kit's device
+generators (`make layout`), with straight metal2 straps along each row and
+metal3 risers between rows written in the script. From the bottom up: the
+sense resistor as matched res_high_po units of 1.41 um among dummies, the
+degeneration resistors and the five 29 by 29 um MIM units of the conveyor's
+capacitor; the NMOS sink units interleaved; the native follower and the X
+diode (XMY, XMX) in common centroid, with the sink cascodes, the start-up
+sink and the bias bank; the PMOS cascodes and the three PMOS mirror halves
+(XMPI, XMPZ, XMPD) in common centroid with dummies at each end of a row; the
+J source cascodes, the replica among dummies of its own size, and the J
+sources. Every port is labelled on metal in the top cell.
+
+| figure | value | run |
+|---|---|---|
+| area | 376.96 by 359.22 um, 135,410 um2 | signoff run `sense_core` (sense_core.area_um2), from the GDS |
+| extracted capacitance | 11.85 pF in 246 capacitors: 6.97 pF between VIN and VSS (n-wells and supply straps) and 4.88 pF on the other nets, the largest on PCAS (1.20 pF) and COPY (1.12 pF) | signoff run `sense_core`, Magic's extraction, capacitance only |
+| DRC | clean in Magic and in the kit's KLayout deck | signoff run `sense_core` |
+| LVS | Netgen match against `ip/sense_core.sp` and its blocks | signoff run `sense_core` |
+
+![Layout of the sense core, drawn from build/layout/sense_core.gds by tools/layout_png.py](doc/img/sense_core_layout.png)
+
+The pass device is not part of the core. In a full layout the replica must
+sit at the centroid of the pass array, in the same orientation as its
+units, so that gradients of threshold and of source resistance reach both
+alike; the sense rows hold only for that placement.
+
+## 7. Testbenches
 
 Every testbench is a plain ngspice deck in `benches/` that instantiates the
 whole top unless stated. Loads are ideal current sinks on VOUT, VREF comes
@@ -165,7 +203,7 @@ source from SNSRTN to VSS.
 | headroom | a command bench (`python3 -m mudsense.headroom`) that writes its deck from `benches/headroom.sp`: ss_cold with VOUT 3% low at 20 mA, ff_hot at 0.2 mA. It finds each listed device of the sense core by its drain, gate and source nets, so that it reads the extracted core too, and prints a failing figure when one is missing | min_margin_mv, devices_listed, devices_read; rows headroom and, with 30 mismatch samples at ss_cold and ff_hot, headroom_mismatch of the project |
 | core | `signoff/sense_core.toml`: the sense core alone beside the pass device, VOUT held at 1.8 V, PG servoed so that the pass drain sits at VOUT, pass currents of 0.2 to 20 mA | ierr_pct_fs, the locked row of the drawn core |
 
-## 7. Repository
+## 8. Repository
 
 | path | contents |
 |---|---|
@@ -177,4 +215,4 @@ source from SNSRTN to VSS.
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `tools/` | the generators of the results table, of the curves and layout picture in `doc/img/` and of `doc/crossings.rst` |
-| `doc/` | design review record, the crossings run, and design notes on each failure in `doc/failures/` |
+| `doc/` | design review record, the crossings record, the worst mismatch samples by cause, and a design note on each failure in `doc/failures/` |
