@@ -21,7 +21,8 @@ devices and the native 5 V NMOS of the SKY130 PDK.
                                                              ccii  Y ◄┘
                                                                    Z ─► VSNS ─► sense_res ─► SNSRTN
                               TEST ─► test_drv ─► testmux: VSNS or VSS ─► ATEST
- bias: VREF-referenced currents for ldo_ea, ldo_buf, ldo_clamp and ccii
+ bias: VREF-referenced currents for ldo_ea, ldo_buf, ldo_clamp, ccii and ldo_start
+ ldo_start: holds PG at VIN and ldo_ss at 0 V until the bias and VIN are up, then pulses STARTUP to ccii
 ```
 
 ## 1. Results
@@ -101,8 +102,9 @@ off. `SIGNOFF OPEN` means that every failing item is listed in
 
 ## 3. Getting started
 
-Two commands do all the set-up on a fresh machine, given ngspice 45, the
-SKY130 PDK under `$PDK_ROOT` and `signoff` on the PATH. Python packages
+Two commands do all the set-up on a fresh machine, given ngspice 45, Magic,
+Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the
+PATH. Python packages
 (numpy, scipy, pytest, matplotlib) are installed into `.venv`.
 
 | command | action |
