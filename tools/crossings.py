@@ -11,6 +11,8 @@ import sys
 import textwrap
 import tomllib
 
+from extracted import read_extracted
+
 BLOCKS = {
     "sense":    "the sense core and the trim",
     "ccii":     "the conveyor's loop",
@@ -32,7 +34,6 @@ ROW_DETAIL = re.compile(r"^(?P<value>\S+) ?(?P<unit>[^(]*?) \((?P<limit>at (?:mo
                         r" at (?P<where>[^;]+)(?:; (?P<spread>.+))?$")
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>\S+)$")
 TRAILER = re.compile(r"^Not a sign-off\. ")
-EXTRACTED = re.compile(r"^\* (?P<cell>\S+), extracted by ")
 
 
 class ResultError(Exception):
@@ -179,17 +180,6 @@ def judge(exit_status, points, rows, problems):
         return "failed", problems
     return ("missed" if missed else "met"), problems
 
-
-def read_extracted(folder):
-    """Cells that the runs of one bench simulated from their extraction, as
-    signoff marks them in each run's cells.spice."""
-    cells = set()
-    for path in sorted(folder.glob("**/cells.spice")) if folder.is_dir() else []:
-        for line in path.read_text(encoding="utf-8", errors="replace").splitlines():
-            match = EXTRACTED.match(line)
-            if match:
-                cells.add(match["cell"])
-    return sorted(cells)
 
 
 def collect_run(runs, crossing, bench, figures_of):

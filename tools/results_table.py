@@ -5,16 +5,16 @@
 
 import csv
 import pathlib
-import re
 import sys
 import tomllib
+
+from extracted import read_extracted
 
 CONFIGS = {
     "mudsense": [pathlib.Path("signoff/mudsense.limits.toml"), pathlib.Path("signoff/mudsense.toml")],
     "sense_core": [pathlib.Path("signoff/sense_core.limits.toml"), pathlib.Path("signoff/sense_core.toml")],
 }
 SOURCES = {"schematic": "schematic", "layout": "extracted layout"}
-EXTRACTED = re.compile(r"^\* (?P<cell>\S+), extracted by ")
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 
@@ -58,17 +58,6 @@ def value_text(records):
     return ", ".join(f"{float(record['value']):.4g}" + (f" ({record['where'][3:]})" if record["where"] != "tt" else "")
                      for record in records)
 
-
-def read_extracted(bench_folder):
-    """Cells that a bench's runs simulated from their extraction, as signoff
-    marks them at the head of each run's cells.spice."""
-    cells = set()
-    for path in sorted(bench_folder.glob("*/cells.spice")) if bench_folder.is_dir() else []:
-        for line in path.read_text(encoding="utf-8", errors="replace").splitlines():
-            match = EXTRACTED.match(line)
-            if match:
-                cells.add(match["cell"])
-    return sorted(cells)
 
 
 def source_text(records, extracted):
