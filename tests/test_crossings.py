@@ -114,6 +114,36 @@ def test_unread_line_fails_the_run(tmp_path):
 
 # missing and garbled results
 
+def test_measure_that_may_fail_reads_none(tmp_path):
+    runs = tmp_path / "runs" / "ss_cold_3v6"
+    runs.mkdir(parents=True)
+    (runs / "clamp.log").write_text(
+        "clamp ss_cold_3v6 push=13m: f180=none, t180=none, pm_deg=75.5\n"
+        "row clamp_phase_margin, met on the schematic: 75.5 deg (at least 45) at ss_cold_3v6 push=13m\n")
+    (runs / "clamp.rc").write_text("0\n")
+    results = tmp_path / "results.json"
+    done = crossings("collect", CASES / "crossings_crash" / "config.toml", tmp_path / "runs", results,
+                     "--benches", "clamp")
+    assert done.returncode == 0, done.stderr
+    run = json.loads(results.read_text())["runs"][0]
+    assert run["status"] == "met"
+    assert run["points"][0]["figures"] == [["f180", "none"], ["t180", "none"], ["pm_deg", "75.5"]]
+
+
+def test_word_in_place_of_a_figure_fails_the_run(tmp_path):
+    runs = tmp_path / "runs" / "ss_cold_3v6"
+    runs.mkdir(parents=True)
+    (runs / "clamp.log").write_text(
+        "clamp ss_cold_3v6 push=13m: pm_deg=75.5, t180=unknown\n"
+        "row clamp_phase_margin, met on the schematic: 75.5 deg (at least 45) at ss_cold_3v6 push=13m\n")
+    (runs / "clamp.rc").write_text("0\n")
+    results = tmp_path / "results.json"
+    done = crossings("collect", CASES / "crossings_crash" / "config.toml", tmp_path / "runs", results,
+                     "--benches", "clamp")
+    assert done.returncode == 0, done.stderr
+    assert json.loads(results.read_text())["runs"][0]["status"] == "failed"
+
+
 def test_missing_run_stops_with_its_path(tmp_path):
     done = collect("crossings_missing", "release", tmp_path / "results.json")
     assert done.returncode == 1

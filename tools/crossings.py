@@ -103,15 +103,20 @@ def read_exit(path):
 
 
 def parse_figures(text):
+    """Figures of one point, or None for a line that is not all figures.
+
+    signoff prints 'none' for a measure that its bench lists in may_fail,
+    which the datasheet shows as such."""
     figures = []
     for piece in text.split(", "):
         match = FIGURE.match(piece)
         if not match:
             return None
-        try:
-            float(match["value"])
-        except ValueError:
-            return None
+        if match["value"] != "none":
+            try:
+                float(match["value"])
+            except ValueError:
+                return None
         figures.append([match["name"], match["value"]])
     return figures
 
@@ -371,7 +376,7 @@ def render(results):
 
     lines += heading("2. Results", "=")
     lines += paragraph("A row verdict is signoff's own, for the worst point of the run. A figure that a "
-                       "run did not print is shown as none.")
+                       "run did not print, or a measure that its testbench may fail, is shown as none.")
     lines.append("")
     for number, bench in enumerate(results["benches"], start=1):
         lines += bench_section(number, bench, [run for run in runs if run["bench"] == bench])

@@ -25,4 +25,6 @@ None was kept. The case stands in signoff/pending with its best figure
 until the buffer is reworked.
 
 Figures: ``make crossings`` and ``signoff sim crossings/crossings.toml
-headroom --corner fs_hot_3v6`` on the schematic (transistor level).
+headroom --corner fs_hot_3v6`` on the schematic (transistor level), before
+the sense core was drawn. The rerun of ``make crossings`` with the sense core
+simulated from its extracted layout reads -67.59 mV on the same device.
