@@ -15,13 +15,19 @@ its severity, the fix now in the circuit and the run that covers it. The
 covering runs are the testbenches of ``signoff/mudsense.toml`` unless stated
 otherwise. A finding whose covering run does not exist yet is marked open and
 stands in ``signoff/pending``. Findings R2-1 and R2-2 come from a second
-reading of the plan and the specification.
+reading of the plan and the specification. Findings R3-1 to R3-11 come from a
+third review, in which each case was run in ngspice on the schematic of the
+whole circuit before the sense core was drawn.
 
 Figures in the failing-case column are the reviewers' estimates from the
-plan. Figures in the fix column come from the signoff run ``mudsense`` on
-the schematic (transistor level) where a row or a printed figure holds
-them, and otherwise from ``signoff sim`` runs of the named testbench on the
-schematic during the design.
+plan (DR1 to R2-2) or their ngspice runs (R3-1 to R3-11). Figures in the fix
+column of DR1 to R2-2 come from the signoff run ``mudsense`` on the schematic
+(transistor level) before the sense core was drawn, where a row or a printed
+figure holds them, and otherwise from ``signoff sim`` runs of the named
+testbench on the schematic during the design. Figures in the fix column of
+R3-1 to R3-11 come from the signoff run ``mudsense`` of this revision, on the
+schematic with the sense core simulated from its extracted layout, or from
+the signoff run ``sense_core`` on the extracted layout, as each row says.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +82,7 @@ schematic during the design.
      - Three corners missed the resistor and bias extremes and the triode edge of the pass device.
      - minor
      - Five locked corners, with ss_hot and ff_cold added.
-     - every row at the five corners. The crossings run outside CI is open: listed as crossings in signoff/pending.
+     - every row at the five corners; ``make crossings``, outside CI, runs each block's shortest testbench at the 18 crossings that the five corners leave out (sf and fs at 2.4 and 3.6 V, ss at 3.6 V and ff at 2.4 V at both temperatures, and tt, ss and ff with the other passives), recorded in the crossings record of the project. Its one miss, headroom at fs, 3.6 V, 85 C, stands in signoff/pending with three recorded attempts.
    * - DR10
      - With 1.0 % systematic error and 1.0 % sigma a fixed seed of 30 samples fails about 4 % of the time.
      - minor
@@ -112,3 +118,58 @@ schematic during the design.
      - serious
      - ldo_clamp, a fast shunt on VOUT that a comparator with a built-in offset turns on above about 1.85 V.
      - release testbench, 20 to 2 mA and 20 to 0.2 mA in 1 us at the five corners (row release_overshoot of the project)
+   * - R3-1
+     - A VIN ramp from 0 in 1 us at 3.6 V and 0.2 mA peaked VOUT at 2.154 V (19.7 %) at ff_hot and 2.148 V at ff_cold. Holding PG at VIN alone, released at 1.2 to 4 us, gave 16 to 40 %, because REFSS had risen and the buffer's sink pulled PG down at the release.
+     - serious
+     - ldo_start makes a bias-good signal from IB_ST, a copy of the VREF-referenced bias, and a comparator of 4/7 VIN against VREF that lets it rise only above VIN of 2.05 to 2.15 V, then 0.8 to 1.5 us later. Until then XMPH holds PG at VIN and XMNH holds REFSS at 0 V; REFSS is released after PG. The 1 us ramp now peaks at 0.145 % (ff_hot, 0.2 mA) and VOUT settles 10.5 to 17.0 us after the ramp's start.
+     - startup testbench, 1 us ramp at 0.2 and 20 mA at the five corners (rows startup_fast and startup_fast_time of the project); its 100 us ramp prints slow_overshoot_pct (0.66 % or less)
+   * - R3-2
+     - The clamp is a loop whose stability no testbench showed. With 13 mA pushed into VOUT at ff_cold the closed-loop output impedance peaked at 1.9 to 2.1 times the 100 pF line near 60 to 75 MHz, about 28 to 30 degrees. The clamp testbench, once built, read 36.5 degrees at ff_cold and 13 mA on that clamp.
+     - serious
+     - The comparator's output GATE reaches the shunt gate through a link (XRG) where the testbench cuts the loop. A Miller capacitor of 1.7 pF with a zero resistor of 8 kOhm compensates the loop, the second shunt branch is gone, and a floor on the idle shunt gate (XMPF, XRF, XMFD, XMFL, 9 uA) keeps the release overshoot below 5 %. The margin is 51.3 to 70.7 degrees at 0.5, 5 and 13 mA over the five corners, least at ff_hot with 0.5 mA. Below the row's range the margin falls: with 0.26 mA pushed against the 0.2 mA load, the shunt sinks 51 to 82 uA, and ``signoff sim`` runs of the clamp testbench read 31.3 to 37.9 degrees at the five corners, with the output impedance peaking at 1.33 to 1.96 times the 100 pF line. At 2.4 V and 85 C with slow NMOS the shunt runs short of gate drive with 13 mA pushed: VOUT holds at 1.888 V at ss_hot and at 1.914 V at the crossing fs_hot_2v4, with 23 to 28 dB of loop gain left, while the release row holds.
+     - clamp testbench, Tian's injection at the shunt gate's link, 0.5, 5 and 13 mA at the five corners (row clamp_phase_margin of the project); release testbench (row release_overshoot, 4.60 % or less)
+   * - R3-3
+     - Mismatch ran at tt only. 30 fixed-seed samples gave 3.28 % FS at ss_cold and 2.75 % at ff_hot, and the least headroom fell to 6.9 mV in one sample at ff_hot.
+     - minor
+     - None in the circuit. On the extracted core the worst sense error is 2.79 % FS at ss_cold and 2.19 % FS at ff_hot (2.40 % FS at tt), all in sample 10 at 20 mA, where the replica XREP.XM1 against the pass device gives 1.71 to 2.10 % FS and the conveyor the rest (design note on the worst mismatch samples). The least headroom is 1.19 mV in sample 16 at ff_hot, set by the error amplifier's NMOS mirror device XMM1 (XMM2 3.38 mV), and 28.2 mV in sample 15 at ss_cold, set by the conveyor's sink copy XMK.
+     - sense testbench with 30 fixed-seed samples at ss_cold and ff_hot (row sense_mismatch_corners of the project); headroom testbench with 30 samples at ss_cold and ff_hot (row headroom_mismatch of the project)
+   * - R3-4
+     - VIN ramped in 10 us with VREF arriving 30 us later: with no bias PG was undefined and VOUT rose to 2.60 V (44 %) at ff_hot and 0.2 mA; when VREF arrived, the clamp, referenced to a restarting REFSS, dragged VOUT to 0.59 V.
+     - serious
+     - The bias-good signal of R3-1 comes from IB_ST, so PG is held at VIN and REFSS at 0 V whenever VREF is absent. The late run now peaks at 0.145 % (ff_hot, 0.2 mA), and VOUT settles 10.6 to 16.7 us after VREF's arrival.
+     - startup testbench, 10 us ramp with VREF 30 us late, at 0.2 and 20 mA at the five corners (rows startup_late_vref and startup_late_vref_time of the project)
+   * - R3-5
+     - COPY, the gate of the three PMOS mirror halves (30 pF), came up at VIN and only the replica current pulled it down. At 0.2 mA the sense current reached 99 % at 110 us at ss_cold, and 61 to 108 us over 30 samples at tt, while VOUT settled at 17 us.
+     - serious
+     - XMST in ccii (W = 1 um, L = 8 um) sinks COPY while STARTUP from ldo_start is high, 7 to 13 us after the holds release, so that the mirror's diode brings COPY back from below. The sense current is within 1 % of its final value 15.7 to 43.8 us after the 10 us ramp's start, longest at ss_hot with 0.2 mA.
+     - startup testbench, sense_settle_us at 0.2 and 20 mA at the five corners (row sense_startup of the project)
+   * - R3-6
+     - Magic's cap_mim_m3_1 generator clamps w and l to 30 um, which drew 1.82 pF for the conveyor's 8.45 pF capacitor XCC, and LVS failed on it.
+     - serious
+     - XCC is five 29 by 29 um units (mult = 5), drawn side by side; the five corners were re-run on the schematic and then on the extracted core.
+     - LVS of the drawn core (signoff run ``sense_core``, Netgen match); sense and ccii rows of the signoff run ``mudsense``
+   * - R3-7
+     - The model_agreement row cannot fail at the five corners, where the transistor error at 10 mA is 0.03 to 0.09 % FS: a model that predicts zero, swaps its signs or is five times too large still agrees within 0.5 % FS.
+     - serious
+     - To be built with the model: its command bench also runs on the 30 fixed-seed samples at tt, fitting each, with a project row on the agreement there.
+     - open: the model is not built; listed as review_R3-7 in signoff/pending
+   * - R3-8
+     - The extracted core renumbers devices, and ngspice returns an empty value for an unknown @m parameter without an error, so the core's devices would drop out of the headroom row unnoticed.
+     - minor
+     - The headroom testbench is a command (``python3 -m mudsense.headroom``) that finds each listed device of the core in the extracted netlist by its drain, gate and source nets, counts the devices that it read and prints a least margin of -9999 mV when one is missing. Every run of the signoff run ``mudsense`` read 277 of 277 devices.
+     - rows headroom and headroom_mismatch of the project; ``tests/test_headroom.py`` (a device missing from an extracted netlist fails the figure, either terminal order, unnamed nets)
+   * - R3-9
+     - The sense testbench solved 200 DC points with gmin stepping, and the extracted core took one sense run from 34 to 76 s.
+     - minor
+     - The sense testbench solves one operating point at each of its 8 listed loads. The reg testbench does the same: its sweep of 100 points needed gmin stepping at each and took about 4 minutes a run on the extracted core, against 17 s now, with the same figure at tt. A sweep run at ss_cold with 30 mismatch samples during the clamp's design read 5.3 to 5.5 % in samples 7, 12 and 14, where the sweep lost the operating point; the listed loads read 0.035 to 0.717 % in all 90 runs of 30 samples at 2.4, 3.3 and 3.6 V (``signoff sim`` of the reg testbench at ss_cold, outside the sign-off, sense core extracted).
+     - CI wall time printed by ``.ci/run``: 1401 s on a fresh clone with an empty HOME on 8 cores, of which the spec check of the signoff run ``mudsense`` took 1279 s
+   * - R3-10
+     - The temperature_trim stretch row is out of reach with a res_high_po sense resistor, whose tc1 near 0.51e-3 per K moves 12.5 kOhm by +3.3 % at 85 C and -2.9 % at -40 C, about 3 % FS after a 27 C trim.
+     - minor
+     - None within the specification. The model is to measure the row and print it unmet with this analysis.
+     - open: the model is not built; the stretch row stands in signoff/pending (stretch_rows)
+   * - R3-11
+     - VIN stepping from 2.4 to 3.6 V in 1 us at 0.2 mA peaked VOUT at 1.92 to 1.99 V (6.8 to 10.6 %), and the step back undershot by 280 to 420 mV. With 10 us edges VOUT stayed within 1.75 to 1.85 V.
+     - minor
+     - None in the circuit. With 10 us edges VOUT stays within 1.61 to 2.93 % of 1.8 V over the corners, with the least margin at ss_hot and 20 mA: at ss_hot and 20 mA VOUT sits 47 mV high through the rising edge and 53 mV low through the falling one and recovers after it, which fits an error amplifier that must move EAO with VIN through its Miller capacitor and takes the most input error where its Gm is least (an estimate from the waveform, not a separate run). The 1 us edges print a peak of 5.9 to 10.4 % at 0.2 mA and 11.3 to 17.2 % at 20 mA, and an undershoot of 256 to 427 mV; a VIN slew of 0.12 V/us or less is a condition of use for the datasheet.
+     - line testbench, 10 us edges at 0.2 and 20 mA at the five corners (row line_transient of the project), 1 us edges printed
