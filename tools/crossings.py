@@ -186,7 +186,6 @@ def judge(exit_status, points, rows, problems):
     return ("missed" if missed else "met"), problems
 
 
-
 def collect_run(runs, crossing, bench, figures_of):
     log_path = runs / crossing / f"{bench}.log"
     exit_status = read_exit(runs / crossing / f"{bench}.rc")
