@@ -95,54 +95,46 @@ def test_crashed_and_silent_benches_are_failures(tmp_path):
     assert summary.strip() == "crossings: 2 runs, 0 met, 0 missed, 2 failed"
 
 
-def test_unread_line_fails_the_run(tmp_path):
+def collect_one_log(tmp_path, bench, log):
+    """Collect one bench's run at ss_cold_3v6 from the given log, exit status 0."""
     runs = tmp_path / "runs" / "ss_cold_3v6"
     runs.mkdir(parents=True)
-    (runs / "testmux.log").write_text(
-        "testmux ss_cold_3v6: delta_pct_fs=9e-05\n"
-        "row test_mode, met on the schematic: 9e-05 % FS (at most 0.5) at ss_cold_3v6\n"
-        "Traceback (most recent call last):\n")
-    (runs / "testmux.rc").write_text("0\n")
+    (runs / f"{bench}.log").write_text(log)
+    (runs / f"{bench}.rc").write_text("0\n")
     results = tmp_path / "results.json"
     done = crossings("collect", CASES / "crossings_crash" / "config.toml", tmp_path / "runs", results,
-                     "--benches", "testmux")
+                     "--benches", bench)
     assert done.returncode == 0, done.stderr
-    run = json.loads(results.read_text())["runs"][0]
+    return json.loads(results.read_text())["runs"][0]
+
+
+def test_unread_line_fails_the_run(tmp_path):
+    run = collect_one_log(tmp_path, "testmux",
+                          "testmux ss_cold_3v6: delta_pct_fs=9e-05\n"
+                          "row test_mode, met on the schematic: 9e-05 % FS (at most 0.5) at ss_cold_3v6\n"
+                          "Traceback (most recent call last):\n")
     assert run["status"] == "failed"
     assert run["problems"] == ["line 3: unparsed line 'Traceback (most recent call last):'"]
 
 
-# missing and garbled results
-
 def test_measure_that_may_fail_reads_none(tmp_path):
-    runs = tmp_path / "runs" / "ss_cold_3v6"
-    runs.mkdir(parents=True)
-    (runs / "clamp.log").write_text(
-        "clamp ss_cold_3v6 push=13m: f180=none, t180=none, pm_deg=75.5\n"
-        "row clamp_phase_margin, met on the schematic: 75.5 deg (at least 45) at ss_cold_3v6 push=13m\n")
-    (runs / "clamp.rc").write_text("0\n")
-    results = tmp_path / "results.json"
-    done = crossings("collect", CASES / "crossings_crash" / "config.toml", tmp_path / "runs", results,
-                     "--benches", "clamp")
-    assert done.returncode == 0, done.stderr
-    run = json.loads(results.read_text())["runs"][0]
+    run = collect_one_log(tmp_path, "clamp",
+                          "clamp ss_cold_3v6 push=13m: f180=none, t180=none, pm_deg=75.5\n"
+                          "row clamp_phase_margin, met on the schematic: 75.5 deg (at least 45) "
+                          "at ss_cold_3v6 push=13m\n")
     assert run["status"] == "met"
     assert run["points"][0]["figures"] == [["f180", "none"], ["t180", "none"], ["pm_deg", "75.5"]]
 
 
 def test_word_in_place_of_a_figure_fails_the_run(tmp_path):
-    runs = tmp_path / "runs" / "ss_cold_3v6"
-    runs.mkdir(parents=True)
-    (runs / "clamp.log").write_text(
-        "clamp ss_cold_3v6 push=13m: pm_deg=75.5, t180=unknown\n"
-        "row clamp_phase_margin, met on the schematic: 75.5 deg (at least 45) at ss_cold_3v6 push=13m\n")
-    (runs / "clamp.rc").write_text("0\n")
-    results = tmp_path / "results.json"
-    done = crossings("collect", CASES / "crossings_crash" / "config.toml", tmp_path / "runs", results,
-                     "--benches", "clamp")
-    assert done.returncode == 0, done.stderr
-    assert json.loads(results.read_text())["runs"][0]["status"] == "failed"
+    run = collect_one_log(tmp_path, "clamp",
+                          "clamp ss_cold_3v6 push=13m: pm_deg=75.5, t180=unknown\n"
+                          "row clamp_phase_margin, met on the schematic: 75.5 deg (at least 45) "
+                          "at ss_cold_3v6 push=13m\n")
+    assert run["status"] == "failed"
 
+
+# missing and garbled results
 
 def test_missing_run_stops_with_its_path(tmp_path):
     done = collect("crossings_missing", "release", tmp_path / "results.json")
