@@ -59,7 +59,6 @@ def value_text(records):
                      for record in records)
 
 
-
 def source_text(records, extracted):
     kinds = sorted({record.get("netlist", "") for record in records})
     if not kinds or "" in kinds:
@@ -95,7 +94,12 @@ def build_table(values_paths):
                  for spec in tomllib.loads(config.read_text(encoding="utf-8")).get("spec", [])]
         rows = read_rows(values_path)
         status = read_status(values_path.with_name("table.md"))
+        # each bench's cells.spice files are read once, for all of its rows
+        extracted = {}
         for spec in specs:
+            bench = spec["figure"].split(".")[0]
+            if bench not in extracted:
+                extracted[bench] = read_extracted(values_path.parent / bench)
             records = rows.get(spec["name"], [])
             typical = [record for record in records if record["where"].split()[0] == "tt"]
             worst = max(records, key=lambda record: _badness(spec, float(record["value"])), default=None)
@@ -104,7 +108,7 @@ def build_table(values_paths):
             lines.append(
                 f"| {spec['name']}{kind} | {spec['figure']} | {limit_text(spec)} | {spec.get('unit', '')} "
                 f"| {value_text(typical)} | {worst_text} "
-                f"| {source_text(records, read_extracted(values_path.parent / spec['figure'].split('.')[0]))} "
+                f"| {source_text(records, extracted[bench])} "
                 f"| {status.get(spec.get('about', ''), 'not run')} |")
     return "\n".join(lines)
 
