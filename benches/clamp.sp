@@ -16,10 +16,12 @@ RREF   vrefs  vref   1k
 CSNS   vsns   0      2p
 VRTN   snsrtn 0      0
 RTEST  test   0      1k
+RCLK   clk    0      1k
+RRSTN  rstn   0      1k
 ILOAD  vout   0      0.2m
 IPUSH  0      vout   dc {push} ac 0
 
-XDUT   vin 0 vout vref vsns snsrtn test atest mudsense
+XDUT   vin 0 vout vref vsns snsrtn test atest clk rstn mudsense
 
 * ------------------------------------------------------------------------------
 * Probe across the shunt's gate link, GATE on the driving side

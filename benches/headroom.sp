@@ -25,5 +25,7 @@ ILOAD  VOUT   0      {iload}
 CSNS   VSNS   0      2p
 VRTN   SNSRTN 0      0
 RTEST  TEST   0      1k
+RCLK   CLK    0      1k
+RRSTN  RSTN   0      1k
 
-XDUT   VIN 0 VOUT VREF VSNS SNSRTN TEST ATEST mudsense
+XDUT   VIN 0 VOUT VREF VSNS SNSRTN TEST ATEST CLK RSTN mudsense

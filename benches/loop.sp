@@ -15,6 +15,8 @@ RREF   vrefs  vref   1k
 CSNS   vsns   0      2p
 VRTN   snsrtn 0      0
 RTEST  test   0      1k
+RCLK   clk    0      1k
+RRSTN  rstn   0      1k
 ILOAD  vout   0      {iload}
 
 * ------------------------------------------------------------------------------
@@ -31,8 +33,9 @@ XCOUT  vout 0                            ldo_cout
 XCL    vin 0 vout vfb refss ib_cl       ldo_clamp
 
 XCORE  vin 0 vout pg vsns vsns snsrtn ib_cc startup sense_core
-XDRV   vout 0 test sel selb              test_drv
-XMUX   vout 0 vsns atest sel selb        testmux
+XCTL   vout 0 clk rstn test sense_on ground_on                    mudsense_ctl
+XDRV   vout 0 test rstn sense_on ground_on sns_n sns_p gnd_n gnd_p test_drv
+XMUX   vout 0 vsns atest sns_n sns_p gnd_n gnd_p                  testmux
 
 * ------------------------------------------------------------------------------
 * Probe between the divider and the amplifier input

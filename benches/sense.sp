@@ -11,10 +11,12 @@ VIN    VIN    0      {vdd}
 VREFS  REFS   0      1.2
 RREF   REFS   VREF   1k
 
-XDUT   VIN 0 VOUT VREF VSNS SNSRTN TEST ATEST mudsense
+XDUT   VIN 0 VOUT VREF VSNS SNSRTN TEST ATEST CLK RSTN mudsense
 
-* test select low, tester load on ATEST
+* test select, clock and reset low, tester load on ATEST
 RTEST  TEST   0      1k
+RCLK   CLK    0      1k
+RRSTN  RSTN   0      1k
 RAT    ATEST  ATLOAD 1k
 CAT    ATLOAD 0      50p
 

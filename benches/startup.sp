@@ -19,6 +19,8 @@ RREF   vrefs  vref   1k
 CSNS   vsns   0      2p
 VRTN   snsrtn 0      0
 RTEST  test   0      1k
+RCLK   clk    0      1k
+RRSTN  rstn   0      1k
 
 * The load is steered to VSS while VOUT is below ground, as the well diodes
 * on VOUT would do. A bare current sink would drive the unpowered VOUT
@@ -28,7 +30,7 @@ DLOAD  vout   sink   dsteer
 DSS    0      sink   dsteer
 .model dsteer d(is=1e-14 n=1)
 
-XDUT   vin 0 vout vref vsns snsrtn test atest mudsense
+XDUT   vin 0 vout vref vsns snsrtn test atest clk rstn mudsense
 
 .control
 set num_threads=1

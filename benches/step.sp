@@ -15,9 +15,11 @@ RREF   vrefs  vref   1k
 CSNS   vsns   0      2p
 VRTN   snsrtn 0      0
 RTEST  test   0      1k
+RCLK   clk    0      1k
+RRSTN  rstn   0      1k
 ILOAD  vout   0      pwl(0 2m 5u 2m 6u 20m 26u 20m)
 
-XDUT   vin 0 vout vref vsns snsrtn test atest mudsense
+XDUT   vin 0 vout vref vsns snsrtn test atest clk rstn mudsense
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 mudsense testmux testbench
 * ==============================================================================
-* testmux.sp -- ATEST in test mode against VSNS in normal mode
+* testmux.sp -- ATEST in test mode against VSNS, controller clocked
 * ==============================================================================
 
 .include $ROOT/ip/sense_core.sp
@@ -18,43 +18,57 @@ ILOAD   VOUT    0       {iload}
 CSNS    VSNS    0       2p
 VRTN    SNSRTN  0       0
 
-* TEST rises at 10 us and falls at 20 us, through a 1 kOhm source
-VTESTS  TESTS   0       PULSE(0 1.8 10u 10n 10n 9.99u 100u)
+* ------------------------------------------------------------------------------
+* Controller inputs
+* ------------------------------------------------------------------------------
+* 10 MHz clock from a 50 Ohm source with 2 ns edges, running throughout
+VCLKS   CLKS    0       PULSE(0 1.8 25n 2n 2n 48n 100n)
+RCLK    CLKS    CLK     50
+
+* reset released at 1 us, between clock edges
+VRSTS   RSTS    0       PULSE(0 1.8 1.03u 10n 10n 100u 200u)
+RRSTN   RSTS    RSTN    1k
+
+* TEST rises at 4 us and falls at 9 us, both between clock edges
+VTESTS  TESTS   0       PULSE(0 1.8 4.07u 10n 10n 4.99u 100u)
 RTEST   TESTS   TEST    1k
 
 * tester load on ATEST
 RPIN    ATEST   APIN    1k
 CPIN    APIN    0       50p
 
-XDUT VIN 0 VOUT VREF VSNS SNSRTN TEST ATEST mudsense
+XDUT VIN 0 VOUT VREF VSNS SNSRTN TEST ATEST CLK RSTN mudsense
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 * Each load is held for a whole run. VSNS is read at the end of the first
-* normal phase and 10 us after TEST falls, ATEST 10 us after TEST rises.
+* normal phase and 5 us after TEST falls, ATEST 5 us after TEST rises. VSNS
+* recovers from the 50 pF pin load with 12.5 kOhm in about 0.65 us.
 .control
 set num_threads=1
-save v(vsns) v(atest)
+save v(vsns) v(atest) v(vout) v(xdut.sns_n) v(xdut.sns_p) v(xdut.gnd_n) v(xdut.gnd_p)
 
 let delta_worst = 0
+let overlap_worst = 0
+let reset_worst = 0
 let failed = 0
 
 * measure lines go to measures.log to keep them apart from the figures
 foreach milliamps 2 20
   alterparam iload = {$milliamps}m
   reset
-  tran 10n 31u
+  tran 10n 14u
 
   * a failed measure keeps these values, which are out of range
   let vsns_before = 1e3
   let atest_test = -1e3
   let vsns_after = 1e3
   let atest_normal = 1e3
-  meas tran vsns_before  find v(vsns)  at=10u >> measures.log
-  meas tran atest_test   find v(atest) at=20u >> measures.log
-  meas tran vsns_after   find v(vsns)  at=30u >> measures.log
-  meas tran atest_normal find v(atest) at=30u >> measures.log
+  meas tran vsns_before  find v(vsns)  at=4u >> measures.log
+  meas tran atest_test   find v(atest) at=9u >> measures.log
+  meas tran vsns_after   find v(vsns)  at=14u >> measures.log
+  meas tran atest_normal find v(atest) at=14u >> measures.log
   if abs(vsns_before) > 10 or abs(atest_test) > 10 or abs(vsns_after) > 10 or abs(atest_normal) > 10
     let failed = 1
   end
@@ -70,14 +84,55 @@ foreach milliamps 2 20
   if delta_now > delta_worst
     let delta_worst = delta_now
   end
+
+  * gate drive of each switch, the larger of its NMOS and its PMOS, taken
+  * from VSS and VOUT since the switched nodes sit between them
+  let sense_drive = v(xdut.sns_n)
+  let sense_p = v(vout) - v(xdut.sns_p)
+  let sense_drive = (sense_drive + sense_p + abs(sense_drive - sense_p)) / 2
+  let ground_drive = v(xdut.gnd_n)
+  let ground_p = v(vout) - v(xdut.gnd_p)
+  let ground_drive = (ground_drive + ground_p + abs(ground_drive - ground_p)) / 2
+  let both = (sense_drive + ground_drive - abs(sense_drive - ground_drive)) / 2
+  let overlap_now = vecmax(both)
+  if overlap_now > overlap_worst
+    let overlap_worst = overlap_now
+  end
+
+  * sense switch held open and ground switch closed while RSTN is low
+  let reset_span = time le 1u
+  let reset_now = vecmax(sense_drive * reset_span) + vecmax((v(vout) - ground_drive) * reset_span)
+  if reset_now > reset_worst
+    let reset_worst = reset_now
+  end
+
+  * break between the modes, in clock cycles
+  let ground_opens = -1
+  let sense_closes = -1
+  let sense_opens = -1
+  let ground_closes = -1
+  meas tran ground_opens  when v(xdut.gnd_n)=0.9 fall=1 from=4u >> measures.log
+  meas tran sense_closes  when v(xdut.sns_n)=0.9 rise=1 from=4u >> measures.log
+  meas tran sense_opens   when v(xdut.sns_n)=0.9 fall=1 from=9u >> measures.log
+  meas tran ground_closes when v(xdut.gnd_n)=0.9 rise=1 from=9u >> measures.log
+  let break_in = (sense_closes - ground_opens) / 100n
+  let break_out = (ground_closes - sense_opens) / 100n
+  echo "break_in_{$milliamps}ma_cycles = $&break_in"
+  echo "break_out_{$milliamps}ma_cycles = $&break_out"
+  if ground_opens < 0 or sense_closes < 0 or sense_opens < 0 or ground_closes < 0
+    let failed = 1
+  end
 end
 
 let delta_pct_fs = delta_worst / 0.5 * 100
 if failed > 0
   let delta_pct_fs = 1e3
-  echo "a measure failed, delta_pct_fs forced to 1000"
+  let overlap_worst = 1e3
+  echo "a measure failed, delta_pct_fs and overlap_v forced to 1000"
 end
 echo "delta_pct_fs = $&delta_pct_fs"
+echo "overlap_v = $&overlap_worst"
+echo "reset_drive_v = $&reset_worst"
 .endc
 
 .end

@@ -2,7 +2,7 @@
 * mudsense.sp -- capless LDO with load-current sense, top level
 * ==============================================================================
 
-.subckt mudsense VIN VSS VOUT VREF VSNS SNSRTN TEST ATEST
+.subckt mudsense VIN VSS VOUT VREF VSNS SNSRTN TEST ATEST CLK RSTN
 
 * bias and soft start
 XBIAS  VIN VSS VREF IB_EA IB_BUF IB_CC IB_CL IB_ST bias
@@ -20,8 +20,9 @@ XCL    VIN VSS VOUT VFB REFSS IB_CL     ldo_clamp
 * load-current sense, ISNS joined to VSNS here
 XCORE  VIN VSS VOUT PG VSNS VSNS SNSRTN IB_CC STARTUP sense_core
 
-* test access
-XDRV   VOUT VSS TEST SEL SELB           test_drv
-XMUX   VOUT VSS VSNS ATEST SEL SELB     testmux
+* test access, controller on VOUT
+XCTL   VOUT VSS CLK RSTN TEST SENSE_ON GROUND_ON                   mudsense_ctl
+XDRV   VOUT VSS TEST RSTN SENSE_ON GROUND_ON SNS_N SNS_P GND_N GND_P test_drv
+XMUX   VOUT VSS VSNS ATEST SNS_N SNS_P GND_N GND_P                 testmux
 
 .ends mudsense
