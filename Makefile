@@ -8,7 +8,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff table plots layout test pytest signoff-test headroom crossings crossing-runs clean
+.PHONY: all signoff table plots layout test pytest signoff-test headroom logic crossings crossing-runs clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -87,6 +87,10 @@ signoff-test: $(VENV)/.stamp layout
 headroom:
 	signoff sim signoff/mudsense.toml headroom --corner ss_cold
 	signoff sim signoff/mudsense.toml headroom --corner ff_hot
+
+# the sequencer's random and reset testbenches
+logic:
+	python3 -m mudsense.logic build/logic
 
 # each block's shortest bench at the crossings of the corners, CROSSING_JOBS at a time
 CROSSING_CONFIG  := crossings/crossings.toml

@@ -103,7 +103,7 @@ off. `SIGNOFF OPEN` means that every failing item is listed in
 ## 3. Getting started
 
 Two commands do all the set-up on a fresh machine, given ngspice 45, Magic,
-Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the
+Netgen, KLayout, Verilator 5 and Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the
 PATH. Python packages
 (numpy, scipy, pytest, matplotlib) are installed into `.venv`.
 
@@ -113,6 +113,7 @@ PATH. Python packages
 | `make test` | runs pytest, then `signoff run` on every configuration, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
 | `make layout` | draws the sense core in Magic from `layout/sense_core.tcl` into `build/layout/sense_core.gds` |
 | `make headroom` | prints Vds less Vdsat of the core and error amplifier devices at ss_cold and ff_hot |
+| `make logic` | builds and runs the sequencer's random and reset testbenches in `build/logic` |
 | `make crossings` | outside CI: each block's shortest testbench at the eighteen corner crossings of `crossings/crossings.toml`, written to `doc/crossings.rst` by `tools/crossings.py` |
 | `bash .ci/run` | the CI entry: installs what is missing, runs `make test`, prints `signoff/pending` and its wall time |
 
@@ -203,6 +204,7 @@ source from SNSRTN to VSS.
 | clamp | 0.2 mA of load and 0.5, 5 or 13 mA pushed into VOUT, Tian's injection at the link between the clamp's gate node and the shunt gate | pm_deg, clamp_phase_margin, a row of the project; ugf_mhz, gm_db, shunt_ma printed |
 | iq | 100 us transient at 0.2 mA | iq_ua; with 30 mismatch samples at tt, iq_mismatch, a row of the project |
 | headroom | a command bench (`python3 -m mudsense.headroom`) that writes its deck from `benches/headroom.sp`: ss_cold with VOUT 3% low at 20 mA, ff_hot at 0.2 mA. It finds each listed device of the sense core by its drain, gate and source nets, so that it reads the extracted core too, and prints a failing figure when one is missing | min_margin_mv, devices_listed, devices_read; rows headroom and, with 30 mismatch samples at ss_cold and ff_hot, headroom_mismatch of the project |
+| logic | a command bench (`python3 -m mudsense.logic`) on the test mux sequencer `rtl/mudsense_ctl.sv`. A Verilator testbench drives 200000 cycles of fixed-seed random TEST changes and RSTN pulses, some between two edges, against a reference model, and checks that the switches never both close, open for exactly two cycles between modes and ground ATEST in reset. An Icarus test holds RSTN low from time zero and fails on any unknown output | failures, the sum over both; row logic_bench. A missing tool, a build error or a testbench that prints no verdict fails the command |
 | core | `signoff/sense_core.toml`: the sense core alone beside the pass device, VOUT held at 1.8 V, PG servoed so that the pass drain sits at VOUT, pass currents of 0.2 to 20 mA | ierr_pct_fs, the locked row of the drawn core |
 
 ## 8. Repository
@@ -213,7 +215,8 @@ source from SNSRTN to VSS.
 | `layout/` | the Magic Tcl script that draws the sense core |
 | `crossings/` | the configuration of the crossings run |
 | `benches/` | ngspice testbenches |
-| `mudsense/` | the two-point trim procedure and the headroom command bench |
+| `rtl/` | the test mux sequencer, with its testbenches in `rtl/tb/` |
+| `mudsense/` | the two-point trim procedure and the headroom and logic command benches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `tools/` | the generators of the results table, of the curves and layout picture in `doc/img/` and of `doc/crossings.rst` |
