@@ -8,7 +8,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff table plots layout test pytest signoff-test headroom crossings crossing-runs clean
+.PHONY: all signoff table plots layout flow ctl-netlist test pytest signoff-test headroom crossings crossing-runs clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -35,6 +35,18 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sense_core.tcl \
 	    < /dev/null > magic.log 2>&1 || true
 	@test -s build/layout/sense_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Controller
+# ------------------------------------------------------------------------------
+
+flow:
+	flow/run.sh
+
+ctl-netlist: flow
+	mkdir -p build/ctl
+	python3 tools/ctl_spice.py build/flow/results/sky130hd/mudsense_ctl/base/6_final.v \
+	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice build/ctl/mudsense_ctl.sp
 
 # ------------------------------------------------------------------------------
 # Main job
