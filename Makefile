@@ -53,7 +53,7 @@ ctl-netlist: flow
 # ------------------------------------------------------------------------------
 
 # SIGNOFF OPEN exits 0; FAIL and ERROR stop the job
-signoff: $(VENV)/.stamp layout
+signoff: $(VENV)/.stamp layout flow
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -77,7 +77,7 @@ test: pytest signoff-test
 pytest: $(VENV)/.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff-test: $(VENV)/.stamp layout
+signoff-test: $(VENV)/.stamp layout flow
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \

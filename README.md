@@ -103,8 +103,8 @@ off. `SIGNOFF OPEN` means that every failing item is listed in
 ## 3. Getting started
 
 Two commands do all the set-up on a fresh machine, given ngspice 45, Magic,
-Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the
-PATH. Python packages
+Netgen and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK
+under `$PDK_ROOT` and `signoff` on the PATH. Python packages
 (numpy, scipy, pytest, matplotlib) are installed into `.venv`.
 
 | command | action |
@@ -112,6 +112,8 @@ PATH. Python packages
 | `make` | runs `signoff run` on every configuration in `signoff/`, then writes the results table and the curves above |
 | `make test` | runs pytest, then `signoff run` on every configuration, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
 | `make layout` | draws the sense core in Magic from `layout/sense_core.tcl` into `build/layout/sense_core.gds` |
+| `make flow` | takes the controller `rtl/mudsense_ctl.sv` through the stock OpenROAD flow into `build/flow`, then times its slow and fast corners one at a time |
+| `make ctl-netlist` | writes the routed controller as the SPICE subcircuit `build/ctl/mudsense_ctl.sp` in the kit's sky130_fd_sc_hd cells |
 | `make headroom` | prints Vds less Vdsat of the core and error amplifier devices at ss_cold and ff_hot |
 | `make crossings` | outside CI: each block's shortest testbench at the eighteen corner crossings of `crossings/crossings.toml`, written to `doc/crossings.rst` by `tools/crossings.py` |
 | `bash .ci/run` | the CI entry: installs what is missing, runs `make test`, prints `signoff/pending` and its wall time |
