@@ -8,7 +8,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff table plots layout test pytest signoff-test headroom logic crossings crossing-runs clean
+.PHONY: all signoff table plots layout flow ctl-netlist test pytest signoff-test headroom logic crossings crossing-runs clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -37,11 +37,23 @@ layout:
 	@test -s build/layout/sense_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Controller
+# ------------------------------------------------------------------------------
+
+flow:
+	flow/run.sh
+
+ctl-netlist: flow
+	mkdir -p build/ctl
+	python3 tools/ctl_spice.py build/flow/results/sky130hd/mudsense_ctl/base/6_final.v \
+	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice build/ctl/mudsense_ctl.sp
+
+# ------------------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------------------
 
 # SIGNOFF OPEN exits 0; FAIL and ERROR stop the job
-signoff: $(VENV)/.stamp layout
+signoff: $(VENV)/.stamp layout ctl-netlist
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -65,7 +77,7 @@ test: pytest signoff-test
 pytest: $(VENV)/.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff-test: $(VENV)/.stamp layout
+signoff-test: $(VENV)/.stamp layout ctl-netlist
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
