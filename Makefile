@@ -61,7 +61,7 @@ signoff: $(VENV)/.stamp layout ctl-netlist
 
 table: $(VENV)/.stamp
 	$(PYTHON) tools/results_table.py build/signoff/mudsense/spec/values.csv \
-	    build/signoff/sense_core/spec/values.csv README.md
+	    build/signoff/sense_core/spec/values.csv README.md doc/datasheet.rst
 
 # the datasheet curves in doc/img, drawn from the same run
 plots: $(VENV)/.stamp layout

@@ -23,7 +23,7 @@ XDUT   vin 0 vout vref vsns snsrtn test atest clk rstn mudsense
 
 .control
 set num_threads=1
-save vout
+save vout vsns
 
 * 20 mA to 2 mA
 tran 5n 26u 0 10n
@@ -39,6 +39,12 @@ set dipfirst  = "$&dip1"
 alter @ILOAD[pwl] = [ 0 20m 5u 20m 6u 0.2m 26u 0.2m ]
 tran 5n 26u 0 10n
 wrdata release_0p2ma.txt v(vout)
+wrdata release_0p2ma_vsns.txt v(vsns)
+let sfin = -1
+meas tran sfin avg v(vsns) from=25u to=26u
+let sdev = abs(v(vsns) - sfin)
+let slast = 0
+meas tran slast when sdev=5m cross=last
 let peak2 = 0
 let dip2  = 0
 meas tran peak2 max v(vout) from=5u to=26u
@@ -62,6 +68,16 @@ if peak1 > 0 & peak2 > 0 & dip1 > 0 & dip2 > 0
   let dip  = (1.8 - lowest)/1.8*100
 end
 echo "peak_pct = $&peak"
+
+* sense voltage after the release to 0.2 mA, last exit from 1 % of full scale
+let sense_settle = 9999
+if sfin > 0
+  let sense_settle = 0
+  if slast > 5u
+    let sense_settle = (slast - 5u)*1e6
+  end
+end
+echo "sense_settle_us = $&sense_settle"
 echo "dip_pct = $&dip"
 .endc
 .end

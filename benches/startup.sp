@@ -151,6 +151,7 @@ echo "late_vout_before_vref = $&late_vearly"
 alterparam vref_early=1.2
 reset
 tran 20n 300u 0 50n
+wrdata startup_sense.txt v(vout) i(vrtn)
 
 let sense_early = 0
 let sense_final = 0

@@ -23,9 +23,10 @@ XDUT   vin 0 vout vref vsns snsrtn test atest clk rstn mudsense
 
 .control
 set num_threads=1
-save vout
+save vout vsns
 tran 5n 26u 0 10n
 wrdata step_vout.txt v(vout)
+wrdata step_vsns.txt v(vsns)
 
 * levels before the step, at the bottom and at the end
 let vpre  = 0
@@ -52,5 +53,20 @@ end
 echo "undershoot_mv = $&under"
 echo "settle_us = $&settle"
 echo "vout_final = $&vfin"
+
+* sense voltage, last exit from 1 % of full scale around its final value
+let sfin = -1
+meas tran sfin avg v(vsns) from=25u to=26u
+let sdev = abs(v(vsns) - sfin)
+let slast = 0
+meas tran slast when sdev=5m cross=last
+let sense_settle = 9999
+if sfin > 0
+  let sense_settle = 0
+  if slast > 5u
+    let sense_settle = (slast - 5u)*1e6
+  end
+end
+echo "sense_settle_us = $&sense_settle"
 .endc
 .end

@@ -29,8 +29,8 @@ RCLK    CLKS    CLK     50
 VRSTS   RSTS    0       PULSE(0 1.8 1.03u 10n 10n 100u 200u)
 RRSTN   RSTS    RSTN    1k
 
-* TEST rises at 4 us and falls at 9 us, both between clock edges
-VTESTS  TESTS   0       PULSE(0 1.8 4.07u 10n 10n 4.99u 100u)
+* TEST rises at 3 us and falls at 13 us, both between clock edges
+VTESTS  TESTS   0       PULSE(0 1.8 3.07u 10n 10n 9.99u 100u)
 RTEST   TESTS   TEST    1k
 
 * tester load on ATEST
@@ -43,8 +43,9 @@ XDUT VIN 0 VOUT VREF VSNS SNSRTN TEST ATEST CLK RSTN mudsense
 * Run
 * ------------------------------------------------------------------------------
 * Each load is held for a whole run. VSNS is read at the end of the first
-* normal phase and 5 us after TEST falls, ATEST 5 us after TEST rises. VSNS
-* recovers from the 50 pF pin load with 12.5 kOhm in about 0.65 us.
+* normal phase and 5 us after TEST falls, ATEST 10 us after TEST rises. The
+* 50 pF pin load pulls VSNS down when the sense switch closes, and VSNS
+* recovers through the sense resistor with a time constant of about 0.7 us.
 .control
 set num_threads=1
 save v(vsns) v(atest) v(vout) v(xdut.sns_n) v(xdut.sns_p) v(xdut.gnd_n) v(xdut.gnd_p)
@@ -58,17 +59,17 @@ let failed = 0
 foreach milliamps 2 20
   alterparam iload = {$milliamps}m
   reset
-  tran 10n 14u
+  tran 10n 18u
 
   * a failed measure keeps these values, which are out of range
   let vsns_before = 1e3
   let atest_test = -1e3
   let vsns_after = 1e3
   let atest_normal = 1e3
-  meas tran vsns_before  find v(vsns)  at=4u >> measures.log
-  meas tran atest_test   find v(atest) at=9u >> measures.log
-  meas tran vsns_after   find v(vsns)  at=14u >> measures.log
-  meas tran atest_normal find v(atest) at=14u >> measures.log
+  meas tran vsns_before  find v(vsns)  at=3u >> measures.log
+  meas tran atest_test   find v(atest) at=13u >> measures.log
+  meas tran vsns_after   find v(vsns)  at=18u >> measures.log
+  meas tran atest_normal find v(atest) at=18u >> measures.log
   if abs(vsns_before) > 10 or abs(atest_test) > 10 or abs(vsns_after) > 10 or abs(atest_normal) > 10
     let failed = 1
   end
@@ -111,10 +112,10 @@ foreach milliamps 2 20
   let sense_closes = -1
   let sense_opens = -1
   let ground_closes = -1
-  meas tran ground_opens  when v(xdut.gnd_n)=0.9 fall=1 from=4u >> measures.log
-  meas tran sense_closes  when v(xdut.sns_n)=0.9 rise=1 from=4u >> measures.log
-  meas tran sense_opens   when v(xdut.sns_n)=0.9 fall=1 from=9u >> measures.log
-  meas tran ground_closes when v(xdut.gnd_n)=0.9 rise=1 from=9u >> measures.log
+  meas tran ground_opens  when v(xdut.gnd_n)=0.9 fall=1 from=3u >> measures.log
+  meas tran sense_closes  when v(xdut.sns_n)=0.9 rise=1 from=3u >> measures.log
+  meas tran sense_opens   when v(xdut.sns_n)=0.9 fall=1 from=13u >> measures.log
+  meas tran ground_closes when v(xdut.gnd_n)=0.9 rise=1 from=13u >> measures.log
   let break_in = (sense_closes - ground_opens) / 100n
   let break_out = (ground_closes - sense_opens) / 100n
   echo "break_in_{$milliamps}ma_cycles = $&break_in"

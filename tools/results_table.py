@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# results_table.py -- README results table from a signoff run
+# results_table.py -- results tables of README and datasheet
 # ==============================================================================
 
 import csv
@@ -17,6 +17,11 @@ CONFIGS = {
 SOURCES = {"schematic": "schematic", "layout": "extracted layout"}
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
+RST_BEGIN = ".. results: begin"
+RST_END = ".. results: end"
+
+# rows whose figure is not a transistor simulation of its own
+DERIVED = {"model": "model, fitted to ", "logic": "RTL", "flow": "routed controller"}
 
 
 def read_rows(values_path):
@@ -59,10 +64,12 @@ def value_text(records):
                      for record in records)
 
 
-def source_text(records, extracted):
+def source_text(records, extracted, bench=""):
     kinds = sorted({record.get("netlist", "") for record in records})
     if not kinds or "" in kinds:
         return "not run"
+    if bench in ("logic", "flow"):
+        return DERIVED[bench]
     texts = []
     for kind in kinds:
         text = SOURCES.get(kind, kind)
@@ -72,22 +79,14 @@ def source_text(records, extracted):
             # a testbench of the drawn cells alone, as the configuration lists them
             text = "extracted layout of " + ", ".join(extracted)
         texts.append(text)
+    if bench == "model":
+        return DERIVED[bench] + " and ".join(texts)
     return " and ".join(texts)
 
 
-def build_table(values_paths):
-    lines = [
-        "Figures from the signoff runs " + " and ".join(f"`{path.parent.parent.name}`" for path in values_paths)
-        + ", at transistor level; written by tools/results_table.py from each run's "
-        "spec/values.csv and spec/table.md. The Source column gives each row's netlist: the "
-        "extracted layout, or the schematic with the cells that the row's testbench simulated "
-        "from their extraction, read from the head of each run's cells.spice. signoff's status "
-        "of a row of the whole circuit says 'on the schematic' because its other blocks are "
-        "schematics.",
-        "",
-        "| Row | Figure | Limit | Unit | At tt | Worst corner | Source | Status |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
+def collect(values_paths):
+    """One dict a row of every configuration, in the order of the files."""
+    collected = []
     for values_path in values_paths:
         run_name = values_path.parent.parent.name
         specs = [spec for config in CONFIGS[run_name]
@@ -103,14 +102,72 @@ def build_table(values_paths):
             records = rows.get(spec["name"], [])
             typical = [record for record in records if record["where"].split()[0] == "tt"]
             worst = max(records, key=lambda record: _badness(spec, float(record["value"])), default=None)
-            worst_text = f"{float(worst['value']):.4g} ({worst['where']})" if worst else "not run"
-            kind = " (stretch)" if spec.get("stretch") else ""
-            lines.append(
-                f"| {spec['name']}{kind} | {spec['figure']} | {limit_text(spec)} | {spec.get('unit', '')} "
-                f"| {value_text(typical)} | {worst_text} "
-                f"| {source_text(records, extracted[bench])} "
-                f"| {status.get(spec.get('about', ''), 'not run')} |")
+            collected.append({
+                "name": spec["name"] + (" (stretch)" if spec.get("stretch") else ""),
+                "figure": spec["figure"],
+                "limit": limit_text(spec),
+                "unit": spec.get("unit", ""),
+                "typical": value_text(typical),
+                "worst": f"{float(worst['value']):.4g} ({worst['where']})" if worst else "not run",
+                "run": run_name,
+                "source": source_text(records, extracted[bench], bench),
+                "status": status.get(spec.get("about", ""), "not run"),
+            })
+    return collected
+
+
+def build_table(values_paths):
+    lines = [
+        "Figures from the signoff runs " + " and ".join(f"`{path.parent.parent.name}`" for path in values_paths)
+        + ", at transistor level; written by tools/results_table.py from each run's "
+        "spec/values.csv and spec/table.md. The Source column gives each row's netlist: the "
+        "extracted layout, or the schematic with the cells that the row's testbench simulated "
+        "from their extraction, read from the head of each run's cells.spice. signoff's status "
+        "of a row of the whole circuit says 'on the schematic' because its other blocks are "
+        "schematics.",
+        "",
+        "| Row | Figure | Limit | Unit | At tt | Worst corner | Source | Status |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in collect(values_paths):
+        lines.append(f"| {row['name']} | {row['figure']} | {row['limit']} | {row['unit']} "
+                     f"| {row['typical']} | {row['worst']} | {row['source']} | {row['status']} |")
     return "\n".join(lines)
+
+
+def build_rst_table(values_paths):
+    lines = [
+        "..",
+        "   Generated by tools/results_table.py from the signoff runs' spec/values.csv;",
+        "   do not edit between the results markers.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 18 8 6 18 18 8 16 8",
+        "",
+        "   * - Parameter (row)",
+        "     - Limit",
+        "     - Unit",
+        "     - Typical (tt)",
+        "     - Worst (corner)",
+        "     - Run",
+        "     - Source",
+        "     - Status",
+    ]
+    for row in collect(values_paths):
+        lines += [f"   * - {row['name']}", f"     - {row['limit']}", f"     - {row['unit'] or '-'}",
+                  f"     - {row['typical']}", f"     - {row['worst']}", f"     - {row['run']}",
+                  f"     - {row['source']}", f"     - {row['status']}"]
+    return "\n".join(lines)
+
+
+def replace_between(path, begin, end, text):
+    document = path.read_text(encoding="utf-8")
+    if begin not in document or end not in document:
+        raise ValueError(f"{path} has no results markers")
+    head, rest = document.split(begin, 1)
+    tail = rest.split(end, 1)[1]
+    path.write_text(f"{head}{begin}\n{text}\n{end}{tail}", encoding="utf-8")
 
 
 def _badness(spec, value):
@@ -121,10 +178,13 @@ def _badness(spec, value):
 
 def main(argv):
     if len(argv) < 3:
-        print("usage: results_table.py VALUES_CSV [VALUES_CSV ...] README", file=sys.stderr)
+        print("usage: results_table.py VALUES_CSV [VALUES_CSV ...] README [DATASHEET]", file=sys.stderr)
         return 2
-    values_paths = [pathlib.Path(arg) for arg in argv[1:-1]]
-    readme_path = pathlib.Path(argv[-1])
+    documents = [pathlib.Path(arg) for arg in argv[1:] if not arg.endswith(".csv")]
+    values_paths = [pathlib.Path(arg) for arg in argv[1:] if arg.endswith(".csv")]
+    if not values_paths or not 1 <= len(documents) <= 2:
+        print("usage: results_table.py VALUES_CSV [VALUES_CSV ...] README [DATASHEET]", file=sys.stderr)
+        return 2
     for values_path in values_paths:
         if not values_path.is_file():
             print(f"results_table: {values_path} is missing; run signoff first", file=sys.stderr)
@@ -134,14 +194,13 @@ def main(argv):
                   file=sys.stderr)
             return 1
 
-    table = build_table(values_paths)
-    readme = readme_path.read_text(encoding="utf-8")
-    if BEGIN not in readme or END not in readme:
-        print(f"results_table: {readme_path} has no results markers", file=sys.stderr)
+    try:
+        replace_between(documents[0], BEGIN, END, build_table(values_paths))
+        if len(documents) == 2:
+            replace_between(documents[1], RST_BEGIN, RST_END, build_rst_table(values_paths))
+    except ValueError as failure:
+        print(f"results_table: {failure}", file=sys.stderr)
         return 1
-    head, rest = readme.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    readme_path.write_text(f"{head}{BEGIN}\n{table}\n{END}{tail}", encoding="utf-8")
     return 0
 
 
