@@ -151,8 +151,8 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R3-7
      - The model_agreement row cannot fail at the five corners, where the transistor error at 10 mA is 0.03 to 0.09 % FS: a model that predicts zero, swaps its signs or is five times too large still agrees within 0.5 % FS.
      - serious
-     - To be built with the model: its command bench also runs on the 30 fixed-seed samples at tt, fitting each, with a project row on the agreement there.
-     - open: the model is not built; listed as review_R3-7 in signoff/pending
+     - The model's command bench also runs on 30 fixed-seed samples at tt and fits each. Their agreement at 10 mA is 0.0004 to 0.072 % FS (limit 0.5) while the transistor error there spreads over -2.0 to +0.96 % FS. The bench judges the error of VSNS, so at the four corners other than tt the sense resistor's process spread puts the transistor error at 10 mA at -8.1 to +8.2 % FS, and at tt it is 0.029 % FS. Figures from ``signoff sim`` runs of the model testbench, schematic with the sense core extracted, outside the sign-off run.
+     - row model_agreement_mismatch of the project; ``tests/test_model.py`` (a known chain recovered with either sign and with twice the gain error)
    * - R3-8
      - The extracted core renumbers devices, and ngspice returns an empty value for an unknown @m parameter without an error, so the core's devices would drop out of the headroom row unnoticed.
      - minor
@@ -166,8 +166,8 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R3-10
      - The temperature_trim stretch row is out of reach with a res_high_po sense resistor, whose tc1 near 0.51e-3 per K moves 12.5 kOhm by +3.3 % at 85 C and -2.9 % at -40 C, about 3 % FS after a 27 C trim.
      - minor
-     - None within the specification. The model is to measure the row and print it unmet with this analysis.
-     - open: the model is not built; the stretch row stands in signoff/pending (stretch_rows)
+     - None within the specification. The model testbench measures the row at 3.11 to 3.12 % FS at the five corners, with a VSNS coefficient of 459 to 463 ppm/K, and a trial with 32 short resistor units reached 1.46 % FS on the schematic (Sense voltage over temperature, sections 1 and 3). Figures from ``signoff sim`` runs of the model testbench, outside the sign-off run.
+     - stretch row temperature_trim, printed by the model testbench and listed unmet in signoff/pending (stretch_temperature_trim)
    * - R3-11
      - VIN stepping from 2.4 to 3.6 V in 1 us at 0.2 mA peaked VOUT at 1.92 to 1.99 V (6.8 to 10.6 %), and the step back undershot by 280 to 420 mV. With 10 us edges VOUT stayed within 1.75 to 1.85 V.
      - minor
