@@ -8,7 +8,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff table plots layout test pytest signoff-test headroom crossings crossing-runs clean
+.PHONY: all signoff table plots layout test pytest signoff-test headroom profiles crossings crossing-runs clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -87,6 +87,14 @@ signoff-test: $(VENV)/.stamp layout
 headroom:
 	signoff sim signoff/mudsense.toml headroom --corner ss_cold
 	signoff sim signoff/mudsense.toml headroom --corner ff_hot
+
+# the sense model at tt on seeded load profiles, its parameters from a fresh run
+PROFILE_RUN := build/profiles/run
+
+profiles: $(VENV)/.stamp layout
+	rm -rf build/profiles
+	signoff sim signoff/mudsense.toml model --corner tt --samples 0 -j 1 --out $(PROFILE_RUN)
+	$(PYTHON) -m model.profiles $(PROFILE_RUN)/spec/model/tt/command.log build/profiles/results.txt doc/profiles.rst
 
 # each block's shortest bench at the crossings of the corners, CROSSING_JOBS at a time
 CROSSING_CONFIG  := crossings/crossings.toml
