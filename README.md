@@ -113,6 +113,7 @@ PATH. Python packages
 | `make test` | runs pytest, then `signoff run` on every configuration, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
 | `make layout` | draws the sense core in Magic from `layout/sense_core.tcl` into `build/layout/sense_core.gds` |
 | `make headroom` | prints Vds less Vdsat of the core and error amplifier devices at ss_cold and ff_hot |
+| `make profiles` | outside CI: the sense model on three seeded load profiles of a million points, with the parameters of a fresh `signoff sim` run of the model testbench at tt, written to `build/profiles/results.txt` and `doc/profiles.rst` |
 | `make crossings` | outside CI: each block's shortest testbench at the eighteen corner crossings of `crossings/crossings.toml`, written to `doc/crossings.rst` by `tools/crossings.py` |
 | `bash .ci/run` | the CI entry: installs what is missing, runs `make test`, prints `signoff/pending` and its wall time |
 
@@ -203,6 +204,7 @@ source from SNSRTN to VSS.
 | clamp | 0.2 mA of load and 0.5, 5 or 13 mA pushed into VOUT, Tian's injection at the link between the clamp's gate node and the shunt gate | pm_deg, clamp_phase_margin, a row of the project; ugf_mhz, gm_db, shunt_ma printed |
 | iq | 100 us transient at 0.2 mA | iq_ua; with 30 mismatch samples at tt, iq_mismatch, a row of the project |
 | headroom | a command bench (`python3 -m mudsense.headroom`) that writes its deck from `benches/headroom.sp`: ss_cold with VOUT 3% low at 20 mA, ff_hot at 0.2 mA. It finds each listed device of the sense core by its drain, gate and source nets, so that it reads the extracted core too, and prints a failing figure when one is missing | min_margin_mv, devices_listed, devices_read; rows headroom and, with 30 mismatch samples at ss_cold and ff_hot, headroom_mismatch of the project |
+| model | a command bench (`python3 -m model.bench`) that writes its deck from `benches/model.sp`: operating points at 0.2, 2, 5, 10, 15 and 20 mA at -40, 27 and 85 C and the corner's own temperature, and .noise of VSNS from the load, 100 Hz to 1 MHz at 20 points a decade, at 0.2 and 20 mA. It fits the model of `model/sense.py` without the 10 mA point, fails the run when a res_high_po of the netlist shows no thermal noise (shorted dummies aside), and applies the two-point trim of `mudsense/trim.py` to the model fitted over temperature | agree_10ma_pct_fs, dr_db (an estimate from .noise), temp_err_pct_fs; with 30 mismatch samples at tt, model_agreement_mismatch, a row of the project; the fit, the noise and the VSNS coefficient printed |
 | core | `signoff/sense_core.toml`: the sense core alone beside the pass device, VOUT held at 1.8 V, PG servoed so that the pass drain sits at VOUT, pass currents of 0.2 to 20 mA | ierr_pct_fs, the locked row of the drawn core |
 
 ## 8. Repository
@@ -214,7 +216,8 @@ source from SNSRTN to VSS.
 | `crossings/` | the configuration of the crossings run |
 | `benches/` | ngspice testbenches |
 | `mudsense/` | the two-point trim procedure and the headroom command bench |
+| `model/` | the behavioural sense model, its command bench and the load profiles |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `tools/` | the generators of the results table, of the curves and layout picture in `doc/img/` and of `doc/crossings.rst` |
-| `doc/` | design review record, the crossings record, the worst mismatch samples by cause, and a design note on each failure in `doc/failures/` |
+| `doc/` | design review record, the crossings record, the worst mismatch samples by cause, the sense voltage over temperature, the load profile table, and a design note on each failure in `doc/failures/` |
