@@ -8,7 +8,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff table plots layout flow ctl-netlist test pytest signoff-test headroom logic crossings crossing-runs clean
+.PHONY: all signoff table plots layout flow ctl-netlist test pytest signoff-test headroom logic profiles crossings crossing-runs clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -103,6 +103,14 @@ headroom:
 # the sequencer's random and reset testbenches
 logic:
 	python3 -m mudsense.logic build/logic
+
+# the sense model at tt on seeded load profiles, its parameters from a fresh run
+PROFILE_RUN := build/profiles/run
+
+profiles: $(VENV)/.stamp layout
+	rm -rf build/profiles
+	signoff sim signoff/mudsense.toml model --corner tt --samples 0 -j 1 --out $(PROFILE_RUN)
+	$(PYTHON) -m model.profiles $(PROFILE_RUN)/spec/model/tt/command.log build/profiles/results.txt doc/profiles.rst
 
 # each block's shortest bench at the crossings of the corners, CROSSING_JOBS at a time
 CROSSING_CONFIG  := crossings/crossings.toml
