@@ -25,12 +25,12 @@ VRTN    SNSRTN  0       0
 VCLKS   CLKS    0       PULSE(0 1.8 25n 2n 2n 48n 100n)
 RCLK    CLKS    CLK     50
 
-* reset released at 1 us, between clock edges
-VRSTS   RSTS    0       PULSE(0 1.8 1.03u 10n 10n 100u 200u)
+* TEST rises at 3 us and falls at 13 us, and rises again at 18 us. Reset is
+* released at 1 us and asserted again at 19 us, in test mode. Every edge
+* falls between two clock edges.
+VRSTS   RSTS    0       PWL(0 0 1.03u 0 1.04u 1.8 19.03u 1.8 19.04u 0)
 RRSTN   RSTS    RSTN    1k
-
-* TEST rises at 3 us and falls at 13 us, both between clock edges
-VTESTS  TESTS   0       PULSE(0 1.8 3.07u 10n 10n 9.99u 100u)
+VTESTS  TESTS   0       PWL(0 0 3.07u 0 3.08u 1.8 13.07u 1.8 13.08u 0 18.07u 0 18.08u 1.8)
 RTEST   TESTS   TEST    1k
 
 * tester load on ATEST
@@ -46,6 +46,7 @@ XDUT VIN 0 VOUT VREF VSNS SNSRTN TEST ATEST CLK RSTN mudsense
 * normal phase and 5 us after TEST falls, ATEST 10 us after TEST rises. The
 * 50 pF pin load pulls VSNS down when the sense switch closes, and VSNS
 * recovers through the sense resistor with a time constant of about 0.7 us.
+* ATEST is read again 5 us after TEST falls and 2 us after the reset.
 .control
 set num_threads=1
 save v(vsns) v(atest) v(vout) v(xdut.sns_n) v(xdut.sns_p) v(xdut.gnd_n) v(xdut.gnd_p)
@@ -53,13 +54,15 @@ save v(vsns) v(atest) v(vout) v(xdut.sns_n) v(xdut.sns_p) v(xdut.gnd_n) v(xdut.g
 let delta_worst = 0
 let overlap_worst = 0
 let reset_worst = 0
+let ground_worst = 0
+let break_worst = 0
 let failed = 0
 
 * measure lines go to measures.log to keep them apart from the figures
 foreach milliamps 2 20
   alterparam iload = {$milliamps}m
   reset
-  tran 10n 18u
+  tran 10n 21u
 
   * a failed measure keeps these values, which are out of range
   let vsns_before = 1e3
@@ -77,6 +80,15 @@ foreach milliamps 2 20
   let vsns_mv = vsns_before * 1000
   let atest_mv = atest_test * 1000
   let atest_normal_mv = atest_normal * 1000
+  let atest_reset = 1e3
+  meas tran atest_reset find v(atest) at=21u >> measures.log
+  if abs(atest_reset) > 10
+    let failed = 1
+  end
+  let ground_now = max(abs(atest_normal), abs(atest_reset)) * 1000
+  if ground_now > ground_worst
+    let ground_worst = ground_now
+  end
   echo "vsns_{$milliamps}ma_mv = $&vsns_mv"
   echo "atest_{$milliamps}ma_mv = $&atest_mv"
   echo "atest_normal_{$milliamps}ma_mv = $&atest_normal_mv"
@@ -101,7 +113,7 @@ foreach milliamps 2 20
   end
 
   * sense switch held open and ground switch closed while RSTN is low
-  let reset_span = time le 1u
+  let reset_span = (time le 1u) + (time ge 19.5u)
   let reset_now = vecmax(sense_drive * reset_span) + vecmax((v(vout) - ground_drive) * reset_span)
   if reset_now > reset_worst
     let reset_worst = reset_now
@@ -120,6 +132,10 @@ foreach milliamps 2 20
   let break_out = (ground_closes - sense_opens) / 100n
   echo "break_in_{$milliamps}ma_cycles = $&break_in"
   echo "break_out_{$milliamps}ma_cycles = $&break_out"
+  let break_now = max(abs(break_in - 2), abs(break_out - 2))
+  if break_now > break_worst
+    let break_worst = break_now
+  end
   if ground_opens < 0 or sense_closes < 0 or sense_opens < 0 or ground_closes < 0
     let failed = 1
   end
@@ -129,11 +145,16 @@ let delta_pct_fs = delta_worst / 0.5 * 100
 if failed > 0
   let delta_pct_fs = 1e3
   let overlap_worst = 1e3
-  echo "a measure failed, delta_pct_fs and overlap_v forced to 1000"
+  let reset_worst = 1e3
+  let ground_worst = 1e3
+  let break_worst = 1e3
+  echo "a measure failed, every figure forced to 1000"
 end
 echo "delta_pct_fs = $&delta_pct_fs"
 echo "overlap_v = $&overlap_worst"
 echo "reset_drive_v = $&reset_worst"
+echo "atest_ground_mv = $&ground_worst"
+echo "break_error_cycles = $&break_worst"
 .endc
 
 .end

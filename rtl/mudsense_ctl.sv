@@ -45,7 +45,9 @@ module mudsense_ctl (
     // -------------------------------------------------------------------------
     // The switch enables are the state flops themselves, so they never
     // glitch. Both low is the break, which lasts exactly two cycles and then
-    // closes the switch that TEST selects at that moment.
+    // closes the switch that TEST selects at that moment. Both high can only
+    // come from a power-up with RSTN already high, and opens both at the next
+    // edge.
     logic break_done;
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -54,7 +56,7 @@ module mudsense_ctl (
             ground_on  <= 1'b1;
             break_done <= 1'b0;
         end else if (sense_on || ground_on) begin
-            if (test_mode != sense_on) begin
+            if ((sense_on && ground_on) || test_mode != sense_on) begin
                 sense_on  <= 1'b0;
                 ground_on <= 1'b0;
             end

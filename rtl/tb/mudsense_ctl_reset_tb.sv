@@ -135,6 +135,23 @@ module mudsense_ctl_reset_tb;
         wait_edges(12);
         #1 expect_ground("with TEST low after the break");
 
+        // both switches closed with TEST high and no reset, as after a
+        // power-up with RSTN already high; the next edge must open them
+        test = 1'b1;
+        wait_edges(12);
+        @(negedge clk);
+        force dut.sense_on = 1'b1;
+        force dut.ground_on = 1'b1;
+        #1;
+        release dut.sense_on;
+        release dut.ground_on;
+        wait_edges(1);
+        #1 if (sense_on === 1'b1 && ground_on === 1'b1)
+            fail("both switches closed one edge after an unreset power-up state");
+        wait_edges(2);
+        #1 if (sense_on !== 1'b1 || ground_on !== 1'b0)
+            fail("not in test mode three edges after an unreset power-up state");
+
         $display("samples = %0d", samples);
         $display("failures = %0d", failures);
         $finish;
