@@ -59,7 +59,7 @@ def number(token, where):
 # Poly resistors of the netlist
 # ------------------------------------------------------------------------------
 
-def poly_resistors(cells, top="mudsense", prefix="xdut"):
+def poly_resistors(cells, top="sense_chain", prefix="xdut"):
     """Paths of every res_high_po under the top, and those shorted as dummies.
 
     A wrapper of the kit (res_high_po_1p41 and the like) holds its resistor
@@ -86,7 +86,7 @@ def poly_resistors(cells, top="mudsense", prefix="xdut"):
 
 def read_cells(netlist_text):
     cells = headroom.read_subckts(netlist_text)
-    cells.update(headroom.read_subckts((ROOT / "ip" / "mudsense.sp").read_text(encoding="utf-8")))
+    cells.update(headroom.read_subckts(CIRCUIT.read_text(encoding="utf-8")))
     if "sense_core" not in cells:
         for name in SCHEMATIC_CORE:
             cells.update(headroom.read_subckts((ROOT / "ip" / f"{name}.sp").read_text(encoding="utf-8")))
@@ -97,8 +97,14 @@ def read_cells(netlist_text):
 # Deck
 # ------------------------------------------------------------------------------
 
-def control_block(corner_temperature):
-    temperatures = sorted(set(TEMPERATURES) | {corner_temperature})
+def run_temperatures(corner_temperature, agreement_only=False):
+    if agreement_only:
+        return [corner_temperature]
+    return sorted(set(TEMPERATURES) | {corner_temperature})
+
+
+def control_block(corner_temperature, agreement_only=False):
+    temperatures = run_temperatures(corner_temperature, agreement_only)
     lines = [".control", "set num_threads=1",
              "* .noise needs the sparse solver, KLU breaks it",
              "option sparse"]
@@ -109,7 +115,7 @@ def control_block(corner_temperature):
                   "  let out_v = v(vout)", "  let load_i = i(vload)",
                   f'  echo "reading {temperature:g} $&load_a $&sense_v $&sense_i $&out_v $&load_i"',
                   "  destroy", "end"]
-        if temperature != corner_temperature:
+        if temperature != corner_temperature or agreement_only:
             continue
         for load in NOISE_LOADS:
             tag = load_tag(load)
@@ -124,7 +130,7 @@ def control_block(corner_temperature):
     return "\n".join(lines)
 
 
-def build_deck(header, netlist, cells, corner_temperature):
+def build_deck(header, netlist, cells, corner_temperature, agreement_only=False):
     circuit = CIRCUIT.read_text(encoding="utf-8").replace("$ROOT", str(ROOT))
     kept = []
     for line in circuit.splitlines()[1:]:
@@ -132,7 +138,7 @@ def build_deck(header, netlist, cells, corner_temperature):
             continue
         kept.append(line)
     return "\n".join(["mudsense model testbench", f".include {header}", f".include {netlist}"]
-                     + kept + [control_block(corner_temperature)]) + "\n"
+                     + kept + [control_block(corner_temperature, agreement_only)]) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -230,17 +236,31 @@ def unread_devices(totals):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(readings, noise_rms, corner_temperature):
-    """The printed figures, from the readings and the integrated noise at each load."""
-    def at(temperature, loads):
-        currents = np.array([load_value(load) for load in loads])
-        return currents, np.array([readings[reading_key(temperature, current)] for current in currents])
+def _at(readings, temperature, loads):
+    currents = np.array([load_value(load) for load in loads])
+    return currents, np.array([readings[reading_key(temperature, current)] for current in currents])
 
-    currents, vsns = at(corner_temperature, FIT_LOADS)
-    transfer = sense.fit_transfer(currents, vsns)
+
+def agreement_figures(readings, corner_temperature):
+    """The fit at the corner's temperature and its agreement at the held-out load."""
+    transfer = sense.fit_transfer(*_at(readings, corner_temperature, FIT_LOADS))
     held_out = load_value(HELD_OUT_LOAD)
     transistor_error = float(sense.sense_error_pct_fs(held_out, readings[reading_key(corner_temperature, held_out)]))
     model_error = float(sense.sense_error_pct_fs(held_out, transfer.vsns(held_out)))
+    return {
+        "agree_10ma_pct_fs": abs(model_error - transistor_error),
+        "transistor_err_10ma_pct_fs": transistor_error,
+        "model_err_10ma_pct_fs": model_error,
+        "gain_error_pct_fs": 100 * transfer.gain_error,
+        "offset_pct_fs": 100 * transfer.offset,
+        "bend_pct_fs": 100 * transfer.bend,
+    }
+
+
+def figures(readings, noise_rms, corner_temperature):
+    """The printed figures, from the readings and the integrated noise at each load."""
+    def at(temperature, loads):
+        return _at(readings, temperature, loads)
 
     transfers = {}
     for temperature in TEMPERATURES:
@@ -254,12 +274,7 @@ def figures(readings, noise_rms, corner_temperature):
     tc_ppm = (hot - cold) / typical / (TEMPERATURES[-1] - TEMPERATURES[0]) * 1e6
 
     return {
-        "agree_10ma_pct_fs": abs(model_error - transistor_error),
-        "transistor_err_10ma_pct_fs": transistor_error,
-        "model_err_10ma_pct_fs": model_error,
-        "gain_error_pct_fs": 100 * transfer.gain_error,
-        "offset_pct_fs": 100 * transfer.offset,
-        "bend_pct_fs": 100 * transfer.bend,
+        **agreement_figures(readings, corner_temperature),
         "noise_0p2ma_uv": noise_rms["0.2m"] * 1e6,
         "noise_20ma_uv": noise_rms["20m"] * 1e6,
         "dr_db": sense.dynamic_range_db(list(noise_rms.values())),
@@ -272,7 +287,7 @@ def figures(readings, noise_rms, corner_temperature):
 # Run
 # ------------------------------------------------------------------------------
 
-def run(folder, header, netlist, corner_temperature):
+def run(folder, header, netlist, corner_temperature, agreement_only=False):
     header_text = pathlib.Path(header).read_text(encoding="utf-8")
     if re.search(r"\bklu\b", header_text, re.IGNORECASE):
         raise ValueError("the header selects KLU, which breaks .noise")
@@ -281,7 +296,7 @@ def run(folder, header, netlist, corner_temperature):
     resistors, dummies = poly_resistors(cells)
 
     deck = folder / "model.sp"
-    deck.write_text(build_deck(header, netlist, cells, corner_temperature), encoding="utf-8")
+    deck.write_text(build_deck(header, netlist, cells, corner_temperature, agreement_only), encoding="utf-8")
     for stale in folder.glob("noise_*.txt"):
         stale.unlink()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
@@ -293,8 +308,9 @@ def run(folder, header, netlist, corner_temperature):
     if "Using KLU" in output:
         raise RuntimeError("ngspice used KLU, which breaks .noise")
 
-    temperatures = sorted(set(TEMPERATURES) | {corner_temperature})
-    readings = parse_readings(result.stdout, temperatures)
+    readings = parse_readings(result.stdout, run_temperatures(corner_temperature, agreement_only))
+    if agreement_only:
+        return agreement_figures(readings, corner_temperature), resistors, dummies, []
 
     noise_rms, problems, unread = {}, [], set()
     for load in NOISE_LOADS:
@@ -309,7 +325,13 @@ def run(folder, header, netlist, corner_temperature):
     return figures(readings, noise_rms, corner_temperature), resistors, dummies, sorted(unread)
 
 
-def main():
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if arguments not in ([], ["--agreement"]):
+        print("usage: python3 -m model.bench [--agreement]", file=sys.stderr)
+        return 2
+    agreement_only = arguments == ["--agreement"]
+
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -320,16 +342,17 @@ def main():
         return 2
 
     try:
-        results, resistors, dummies, unread = run(folder, header, netlist, corner_temperature)
+        results, resistors, dummies, unread = run(folder, header, netlist, corner_temperature, agreement_only)
     except (OSError, ValueError, RuntimeError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
 
-    for name in unread:
-        print(f"noise of {name} is not finite")
-    print(f"poly_resistors_read = {len(resistors)}")
-    print(f"poly_dummies_shorted = {len(dummies)}")
-    print(f"noise_devices_unread = {len(unread)}")
+    if not agreement_only:
+        for name in unread:
+            print(f"noise of {name} is not finite")
+        print(f"poly_resistors_read = {len(resistors)}")
+        print(f"poly_dummies_shorted = {len(dummies)}")
+        print(f"noise_devices_unread = {len(unread)}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -73,6 +73,27 @@ def test_bench_figures_from_known_chain():
     assert results["vsns_tc_ppm_per_k"] == pytest.approx((0.51 - 0.5025) / 0.506 / 125 * 1e6, rel=1e-6)
 
 
+
+def test_agreement_figures_are_those_of_the_full_run():
+    full = bench.figures(known_readings(), {"0.2m": 20e-6, "20m": 80e-6}, 27.0)
+    agreement = bench.agreement_figures(known_readings(), 27.0)
+    assert set(agreement) < set(full)
+    for name, value in agreement.items():
+        assert value == pytest.approx(full[name], abs=1e-12)
+
+
+def test_agreement_deck_takes_one_temperature_and_no_noise():
+    full = bench.control_block(85.0)
+    agreement = bench.control_block(85.0, agreement_only=True)
+    assert agreement.count("option temp = 85") == 2
+    assert "option temp = 27" not in agreement and "option temp = -40" not in agreement
+    assert "noise v(vsns)" not in agreement
+    assert full.count("noise v(vsns)") == 2
+
+
+def test_unknown_argument_fails():
+    assert bench.main(["--noise-only"]) == 2
+
 # ------------------------------------------------------------------------------
 # Trim
 # ------------------------------------------------------------------------------
