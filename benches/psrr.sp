@@ -37,6 +37,7 @@ let at_1meg = -1
 meas ac at_1k   find rejection at=1k >> measures.log
 meas ac at_1meg find rejection at=1meg >> measures.log
 echo "psrr_1khz_0p2ma_db = $&at_1k"
+set light_1k = "$&at_1k"
 echo "psrr_1mhz_0p2ma_db = $&at_1meg"
 
 alter ILOAD dc = 20m
@@ -49,6 +50,8 @@ meas ac at_1k   find rejection at=1k >> measures.log
 meas ac at_1meg find rejection at=1meg >> measures.log
 echo "psrr_1khz_20ma_db = $&at_1k"
 echo "psrr_1mhz_20ma_db = $&at_1meg"
+let worst_1k = min(at_1k, $light_1k)
+echo "psrr_1khz_db = $&worst_1k"
 .endc
 
 .end
