@@ -17,7 +17,10 @@ otherwise. A finding whose covering run does not exist yet is marked open and
 stands in ``signoff/pending``. Findings R2-1 and R2-2 come from a second
 reading of the plan and the specification. Findings R3-1 to R3-11 come from a
 third review, in which each case was run in ngspice on the schematic of the
-whole circuit before the sense core was drawn.
+whole circuit before the sense core was drawn. Findings R4-1 to R4-5 come
+from a fourth review, of the controller in the whole circuit and of the
+model testbench, once both were built, with traces through the RTL and
+ngspice runs of the routed controller's cells.
 
 Figures in the failing-case column are the reviewers' estimates from the
 plan (DR1 to R2-2) or their ngspice runs (R3-1 to R3-11). Figures in the fix
@@ -71,12 +74,12 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - DR7
      - d_cosim bridges would drive the mux gates with ideal levels.
      - minor
-     - The switch gates are driven by transistor-level inverters on VOUT (test_drv). The controller with d_cosim is not built yet.
-     - testmux testbench (row test_mode) with test_drv. Open for the controller: listed as controller in signoff/pending.
+     - No bridge is used. The controller is simulated as its routed netlist on the kit's sky130_fd_sc_hd SPICE, powered from VOUT, and each switch's NMOS and PMOS gates are driven by its own pair of transistor-level inverters on VOUT (test_drv). The clock comes from a 50 Ohm source with 2 ns edges.
+     - testmux testbench at the five corners, with the controller clocked at 10 MHz (rows test_mode and mux_overlap)
    * - DR8
      - The mux PMOS halves cannot conduct at 0.6 V and the NMOS has about 0.12 V of overdrive at ss_cold.
      - minor
-     - NMOS-led switch of W = 10 um, L = 0.5 um, 1.34 kOhm at ss_cold with its gate at 1.746 V. ATEST is read 10 us after each change.
+     - NMOS-led switch of W = 10 um, L = 0.5 um, 1.34 kOhm at ss_cold with its gate at 1.746 V. ATEST is read 10 us after TEST rises, and VSNS 5 us after TEST falls, since the 50 pF pin load pulls VSNS down when the switch closes and VSNS recovers with a time constant of about 0.7 us. Read 5 us after TEST rose, ATEST was 1.07 mV short at tt and 20 mA.
      - testmux testbench at the five corners (row test_mode)
    * - DR9
      - Three corners missed the resistor and bias extremes and the triode edge of the pass device.
@@ -96,7 +99,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - DR12
      - A pass device of 500 repeated instances would make every transient slow.
      - minor
-     - The pass device is one kit device with m = mult = 500. Own subcircuits are never multiplied.
+     - The pass device is one kit device with m = mult = 500. Own subcircuits are never multiplied. Every testbench of the whole circuit but testmux holds CLK and RSTN low through 1 kOhm, so the controller stays in reset and its cells do not switch.
      - CI wall time, printed by .ci/run
    * - DR13
      - The PMOS J source at X runs at VIN - 1.8 V, so at L = 2 um J moves 2.5 to 3 % over VIN.
@@ -173,3 +176,28 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
      - minor
      - None in the circuit. With 10 us edges VOUT stays within 1.61 to 2.93 % of 1.8 V over the corners, with the least margin at ss_hot and 20 mA: at ss_hot and 20 mA VOUT sits 47 mV high through the rising edge and 53 mV low through the falling one and recovers after it, which fits an error amplifier that must move EAO with VIN through its Miller capacitor and takes the most input error where its Gm is least (an estimate from the waveform, not a separate run). The 1 us edges print a peak of 5.9 to 10.4 % at 0.2 mA and 11.3 to 17.2 % at 20 mA, and an undershoot of 256 to 427 mV; a VIN slew of 0.12 V/us or less is a condition of use for the datasheet.
      - line testbench, 10 us edges at 0.2 and 20 mA at the five corners (row line_transient of the project), 1 us edges printed
+   * - R4-1
+     - No power-on reset: with RSTN driven high before VOUT rises, the flops start at random, and the state with both switches closed and TEST high never left, since the sequencer broke only on a change of TEST. VSNS then read 50 mV at 20 mA instead of 500 mV.
+     - serious
+     - The sequencer opens both switches at the next edge when both are closed, and the gate drivers interlock the switches (R4-2), so both cannot conduct even before a clock edge. The datasheet asks for RSTN low until VOUT is up, which the pin's pull-down gives while it is left open.
+     - Icarus reset test of the logic testbench (both switches forced closed with TEST high and no reset, open after one edge); the previous RTL fails it twice
+   * - R4-2
+     - A reset in test mode swapped the controller's outputs in one step, and the sense switch's NMOS gate fell through 0.9 V only 0.04 ns before the ground switch's rose, an overlap of 1.30 V of gate drive.
+     - minor
+     - Each switch's driver is a NAND that waits for the other switch's NMOS gate to fall, through an inverter on that gate, so the drivers never close both switches.
+     - testmux testbench, which now ends test mode once by a reset (rows mux_overlap and mux_reset of the project)
+   * - R4-3
+     - No row read ATEST after test mode, the break or the reset levels, so a ground switch that never closed would have passed every row.
+     - minor
+     - Rows mux_ground (ATEST within 2.5 mV of VSS after test mode and after a reset), mux_break (break within 0.1 cycle of two) and mux_reset (switch gate drives while RSTN is low).
+     - testmux testbench at the five corners
+   * - R4-4
+     - With the controller's cells in the model testbench's netlist, ngspice's .noise needed source stepping for its operating point and read 4.2 mV rms of VSNS noise at ff_hot and 0.2 mA (dr_db 41.5), with 2 mV credited to the flicker noise of one bias mirror device. An AC injection at that device's drain in the same circuit gave a transfer that predicts about 5 million times less.
+     - serious
+     - The model testbench simulates the sense chain, which is the top without its controller, with the mux drivers held at the controller's reset levels from the rails. The noise at ff_hot and 0.2 mA then reads 20.0 uV rms and dr_db 76.1 (``signoff sim`` of the model testbench at ff_hot, schematic with the sense core extracted). The controller takes no part in the sense chain while it is in reset.
+     - stretch row dynamic_range at the five corners
+   * - R4-5
+     - The agreement rows cannot see the bend term: refitted without it, the agreement at 10 mA is 0.004 to 0.011 % FS at the corners, and with its sign swapped 0.037 % FS, against 0.5.
+     - minor
+     - None. The bend at the corners is under 0.1 % FS, so no row at 0.5 % FS can tell it from zero there. The fit's unit tests pin the bend's sign and size, and the planted fault cascode_diode_short, which bends the transfer by taking the Z mirror out of saturation near 6.6 mA, is caught by model_agreement.
+     - ``tests/test_model.py``; the [[fault]] cascode_diode_short.patch of the signoff run ``mudsense``

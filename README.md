@@ -132,8 +132,10 @@ The top cell `mudsense` in `ip/mudsense.sp` has the ports below.
 | VREF | input | 1.2 V reference, high impedance |
 | VSNS | output | sense voltage, 0.5 V at 20 mA |
 | SNSRTN | input | sense resistor return, tied to VSS |
-| TEST | input | static test select, 1.8 V logic, pulled low inside |
-| ATEST | output | analog test pin, VSNS while TEST is high, VSS otherwise |
+| TEST | input | test select, 1.8 V logic, pulled low inside, synchronised to CLK |
+| ATEST | output | analog test pin, VSNS in test mode, VSS otherwise |
+| CLK | input | controller clock, 10 MHz, 1.8 V logic |
+| RSTN | input | controller reset, active low, pulled low inside; ATEST is grounded while it is low |
 
 ## 5. Blocks
 
@@ -155,7 +157,8 @@ each device size beside it.
 | ccii | class A current conveyor, Y on VOUT, X on the replica drain, Z into VSNS, with a start-up sink on the mirror gate |
 | sense_res | 12.5 kOhm of res_high_po from matched units, its body on VSS |
 | sense_core | replica, conveyor and resistor; the drawn cell of `layout/sense_core.tcl`, simulated from its extraction in every testbench |
-| test_drv | TEST inverters on VOUT |
+| mudsense_ctl | `rtl/mudsense_ctl.sv`: TEST and reset synchronisers and the break-before-make sequencer of the mux, in sky130_fd_sc_hd cells on VOUT, simulated as the routed netlist of `make flow` |
+| test_drv | pull-downs on TEST and RSTN, and an inverter pair on VOUT for each switch's NMOS and PMOS gates |
 | testmux | NMOS-led transmission gates onto ATEST |
 
 ## 6. Sense core layout
@@ -196,11 +199,12 @@ source from SNSRTN to VSS.
 | testbench | setup | figures |
 |---|---|---|
 | sense | DC loads of 0.2, 0.5, 1, 2, 5, 10, 15 and 20 mA, one operating point each | ierr_pct_fs, and vtrim_err_pct_fs after the two-point procedure of `mudsense/trim.py` on the 2 and 20 mA readings; with 30 mismatch samples at ss_cold and ff_hot, sense_mismatch_corners, a row of the project |
-| testmux | TEST low then high at 2 and 20 mA, ATEST through 1 kOhm into 50 pF | delta_pct_fs |
+| testmux | the routed controller clocked at 10 MHz from 50 Ohm with 2 ns edges, RSTN released at 1 us, TEST high from 3 to 13 us and again from 18 us, RSTN low again at 19 us, at 2 and 20 mA, ATEST through 1 kOhm into 50 pF | delta_pct_fs; rows of the project: overlap_v (mux_overlap, the largest gate drive that both switches hold at once), break_error_cycles (mux_break), atest_ground_mv (mux_ground) and reset_drive_v (mux_reset) |
+| psrr | AC from VIN to VOUT at 0.2 and 20 mA | psrr_1khz_db, the worse load, row psrr of the project; each load's figures at 1 kHz and 1 MHz printed |
 | ccii | sense core alone, PG driven as a low-impedance voltage around the bias of a diode-connected replica unit | peaking_db of the Z current, 1 kHz to 1 GHz; with 30 mismatch samples at tt, sense_stability_mismatch, a row of the project |
 | reg | DC load sweep at VIN 2.4, 3.3 and 3.6 V | vout_err_pct; with 30 mismatch samples at tt, vout_mismatch, a row of the project |
-| step | 2 to 20 mA in 1 us | undershoot_mv, settle_us |
-| release | 20 to 2 mA and 20 to 0.2 mA in 1 us | peak_pct, a row of the project |
+| step | 2 to 20 mA in 1 us | undershoot_mv, settle_us; sense_settle_us (VSNS within 1 % FS) printed |
+| release | 20 to 2 mA and 20 to 0.2 mA in 1 us | peak_pct, a row of the project; sense_settle_us after the release to 0.2 mA printed |
 | loop | Tian's injection at VFB | pm_deg, ugf_mhz, gm_db |
 | startup | VIN ramps from 0 in 10 us, in 1 us, in 100 us, and in 10 us with VREF arriving 30 us late, at 0.2 and 20 mA | settle_us, overshoot_pct; fast_overshoot_pct, fast_settle_us, late_overshoot_pct, late_settle_us (from VREF's arrival) and sense_settle_us (the sense current within 1 % of its final value), rows of the project; slow_overshoot_pct printed |
 | line | VIN steps from 2.4 to 3.6 V and back with 10 us edges, then with 1 us edges, at 0.2 and 20 mA | dev_pct (10 us edges), line_transient, a row of the project; fast_peak_pct and fast_under_mv (1 us edges) printed |
@@ -208,7 +212,9 @@ source from SNSRTN to VSS.
 | iq | 100 us transient at 0.2 mA | iq_ua; with 30 mismatch samples at tt, iq_mismatch, a row of the project |
 | headroom | a command bench (`python3 -m mudsense.headroom`) that writes its deck from `benches/headroom.sp`: ss_cold with VOUT 3% low at 20 mA, ff_hot at 0.2 mA. It finds each listed device of the sense core by its drain, gate and source nets, so that it reads the extracted core too, and prints a failing figure when one is missing | min_margin_mv, devices_listed, devices_read; rows headroom and, with 30 mismatch samples at ss_cold and ff_hot, headroom_mismatch of the project |
 | logic | a command bench (`python3 -m mudsense.logic`) on the test mux sequencer `rtl/mudsense_ctl.sv`. A Verilator testbench drives 200000 cycles of fixed-seed random TEST changes and RSTN pulses, some between two edges, against a reference model, and checks that the switches never both close, open for exactly two cycles between modes and ground ATEST in reset. An Icarus test holds RSTN low from time zero and fails on any unknown output | failures, the sum over both; row logic_bench. A missing tool, a build error or a testbench that prints no verdict fails the command |
-| model | a command bench (`python3 -m model.bench`) that writes its deck from `benches/model.sp`: operating points at 0.2, 2, 5, 10, 15 and 20 mA at -40, 27 and 85 C and the corner's own temperature, and .noise of VSNS from the load, 100 Hz to 1 MHz at 20 points a decade, at 0.2 and 20 mA. It fits the model of `model/sense.py` without the 10 mA point, fails the run when a res_high_po of the netlist shows no thermal noise (shorted dummies aside), and applies the two-point trim of `mudsense/trim.py` to the model fitted over temperature | agree_10ma_pct_fs, dr_db (an estimate from .noise), temp_err_pct_fs; with 30 mismatch samples at tt, model_agreement_mismatch, a row of the project; the fit, the noise and the VSNS coefficient printed |
+| flow | a command bench (`python3 -m mudsense.flow`) that reads the reports of `make flow`: OpenSTA with the slow Liberty (ss, 1.44 V, -40 C) and then the fast one (ff, 1.95 V, -40 C) loaded alone, a 5 % derate, on the routed database with its parasitics, and the router's DRC, antenna and unrouted-net counts. A missing report or section fails the command | setup_slack_ns, hold_slack_ns, violations; rows logic_setup, logic_hold and logic_routing |
+| model | a command bench (`python3 -m model.bench`) that writes its deck from `benches/model.sp`: operating points at 0.2, 2, 5, 10, 15 and 20 mA at -40, 27 and 85 C and the corner's own temperature, and .noise of VSNS from the load, 100 Hz to 1 MHz at 20 points a decade, at 0.2 and 20 mA. It fits the model of `model/sense.py` without the 10 mA point, fails the run when a res_high_po of the netlist shows no thermal noise (shorted dummies aside), and applies the two-point trim of `mudsense/trim.py` to the model fitted over temperature. It simulates the sense chain, the top without its controller, with the mux drivers at the controller's reset levels | agree_10ma_pct_fs, dr_db (an estimate from .noise), temp_err_pct_fs; the fit, the noise and the VSNS coefficient printed |
+| model_mismatch | the model testbench with `--agreement`: the operating points at the corner's temperature alone, at 30 mismatch samples at tt | agree_10ma_pct_fs, row model_agreement_mismatch of the project |
 | core | `signoff/sense_core.toml`: the sense core alone beside the pass device, VOUT held at 1.8 V, PG servoed so that the pass drain sits at VOUT, pass currents of 0.2 to 20 mA | ierr_pct_fs, the locked row of the drawn core |
 
 ## 8. Repository
@@ -217,6 +223,7 @@ source from SNSRTN to VSS.
 |---|---|
 | `ip/` | one subcircuit a block, and the top |
 | `layout/` | the Magic Tcl script that draws the sense core |
+| `flow/` | the script, settings and constraints of the controller's stock OpenROAD flow |
 | `crossings/` | the configuration of the crossings run |
 | `benches/` | ngspice testbenches |
 | `rtl/` | the test mux sequencer, with its testbenches in `rtl/tb/` |
@@ -224,5 +231,5 @@ source from SNSRTN to VSS.
 | `model/` | the behavioural sense model, its command bench and the load profiles |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `tools/` | the generators of the results table, of the curves and layout picture in `doc/img/` and of `doc/crossings.rst` |
-| `doc/` | design review record, the crossings record, the worst mismatch samples by cause, the sense voltage over temperature, the load profile table, and a design note on each failure in `doc/failures/` |
+| `tools/` | the routed controller's SPICE writer, the generators of the results table, of the curves and layout picture in `doc/img/` and of `doc/crossings.rst` |
+| `doc/` | the datasheet, design review record, the crossings record, the worst mismatch samples by cause, the sense voltage over temperature, the load profile table, and a design note on each failure in `doc/failures/` |
