@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from mudsense import headroom
+from mudsense import headroom, spice
 from model import sense
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -131,14 +131,9 @@ def control_block(corner_temperature, agreement_only=False):
 
 
 def build_deck(header, netlist, cells, corner_temperature, agreement_only=False):
-    circuit = CIRCUIT.read_text(encoding="utf-8").replace("$ROOT", str(ROOT))
-    kept = []
-    for line in circuit.splitlines()[1:]:
-        if line.lower().startswith(".include") and "sense_core.sp" in line and "sense_core" in cells:
-            continue
-        kept.append(line)
     return "\n".join(["mudsense model testbench", f".include {header}", f".include {netlist}"]
-                     + kept + [control_block(corner_temperature, agreement_only)]) + "\n"
+                     + spice.bench_circuit(CIRCUIT, cells)
+                     + [control_block(corner_temperature, agreement_only)]) + "\n"
 
 
 # ------------------------------------------------------------------------------

@@ -8,6 +8,8 @@ import re
 import subprocess
 import sys
 
+from mudsense import spice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "benches" / "headroom.sp"
 CORE_FILE = ROOT / "ip" / "sense_core.sp"
@@ -42,13 +44,7 @@ CORE_DEVICES = [("XREP", "XM1")] + [("XCONV", name) for name in (
 
 def read_subckts(text):
     """Return {subckt: {"ports": [...], "instances": [(name, nets, model)]}}, names as written."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
+    lines = spice.logical_lines(text)
 
     subckts = {}
     current = None
@@ -168,14 +164,8 @@ def control_block(devices):
 
 
 def build_deck(header, netlist, cells, devices):
-    circuit = CIRCUIT.read_text(encoding="utf-8").replace("$ROOT", str(ROOT))
-    kept = []
-    for line in circuit.splitlines()[1:]:
-        if line.lower().startswith(".include") and "sense_core.sp" in line and "sense_core" in cells:
-            continue
-        kept.append(line)
     return "\n".join(["mudsense headroom testbench", f".include {header}", f".include {netlist}"]
-                     + kept + [control_block(devices)]) + "\n"
+                     + spice.bench_circuit(CIRCUIT, cells) + [control_block(devices)]) + "\n"
 
 
 # ------------------------------------------------------------------------------

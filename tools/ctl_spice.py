@@ -8,6 +8,9 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from mudsense import spice  # noqa: E402  (the project's root first)
+
 SUPPLIES = ("VOUT", "VSS")
 PORTS = ("clk", "rstn", "test", "sense_on", "ground_on")
 POWER_PINS = {"VPWR": "VOUT", "VPB": "VOUT", "VGND": "VSS", "VNB": "VSS"}
@@ -33,13 +36,7 @@ def read_library(text):
     A port that drives a transistor gate is an input. Every other port is
     driven by the cell (an output) or is a supply.
     """
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
+    lines = spice.logical_lines(text)
 
     cells = {}
     current = None
