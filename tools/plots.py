@@ -193,10 +193,11 @@ def startup(spec, out):
         time, vout, _, current = read_columns(spec / "startup" / f"tt_iload_{load}" / "startup_sense.txt", 4)
         microseconds = [t * 1e6 for t in time]
         output.plot(microseconds, vout, linewidth=1, label=f"{load}A")
-        sense.plot(microseconds, [RATIO * i / float(load.rstrip("m")) / 1e-3 * 100 for i in current],
-                   linewidth=1, label=f"{load}A")
+        sense.plot(microseconds, [RATIO * i * 1e3 for i in current], linewidth=1, label=f"{load}A")
     output.set_ylabel("VOUT (V)")
-    sense.set_ylabel("500 x ISNS / load (%)")
+    sense.set_ylabel("500 x ISNS (mA)")
+    # the pass device's charging current for the 100 pF shows in the replica
+    sense.set_ylim(-1, 30)
     sense.set_xlabel("time (us), VIN ramp from 0 to 3.3 V in 10 us")
     sense.set_xlim(0, 80)
     output.set_title("Start-up at tt")

@@ -38,46 +38,54 @@ Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; 
 | Row | Figure | Limit | Unit | At tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|---|---|
 | sense_typical | sense.ierr_pct_fs | <= 2 | % FS | 0.07129 | 0.07129 (tt) | schematic with sense_core extracted | met on the schematic |
-| sense_untrimmed | sense.ierr_pct_fs | <= 2 | % FS | 0.07129 | 0.09097 (ff_cold) | schematic with sense_core extracted | met on the schematic |
+| sense_untrimmed | sense.ierr_pct_fs | <= 2 | % FS | 0.07129 | 0.09098 (ff_cold) | schematic with sense_core extracted | met on the schematic |
 | sense_mismatch | sense.ierr_pct_fs | <= 4 | % FS | 0.05885 to 2.404 over 30 samples | 2.404 (tt sample 10) | schematic with sense_core extracted | met on the schematic |
 | sense_trimmed | sense.vtrim_err_pct_fs | <= 1 | % FS | 0.01668 | 0.01668 (tt) | schematic with sense_core extracted | met on the schematic |
-| test_mode | testmux.delta_pct_fs | <= 0.5 | % FS | 0.000146 | 0.00106 (ss_hot) | schematic with sense_core extracted | met on the schematic |
+| test_mode | testmux.delta_pct_fs | <= 0.5 | % FS | not run | not run | not run | not measured |
 | sense_stability | ccii.peaking_db | <= 2.3 | dB | 0 (iload=0.2m), 0 (iload=20m) | 0 (tt iload=0.2m) | extracted layout of sense_core | met |
 | vout | reg.vout_err_pct | <= 3 | % | 0.08017 (vdd=2.4), 0.05964 (vdd=3.3), 0.05497 (vdd=3.6) | 0.1449 (ff_hot vdd=3.6) | schematic with sense_core extracted | met on the schematic |
 | undershoot | step.undershoot_mv | <= 300 | mV | 114.6 | 158.3 (ss_hot) | schematic with sense_core extracted | met on the schematic |
 | settling | step.settle_us | <= 5 | us | 1.468 | 1.857 (ss_hot) | schematic with sense_core extracted | met on the schematic |
-| phase_margin | loop.pm_deg | >= 45 | deg | 78.51 (iload=0.2m), 87.64 (iload=20m) | 75.9 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
+| phase_margin | loop.pm_deg | >= 45 | deg | 78.49 (iload=0.2m), 87.64 (iload=20m) | 75.88 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | startup_time | startup.settle_us | <= 50 | us | 18.83 (iload=0.2m), 18.94 (iload=20m) | 24.69 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
 | startup_overshoot | startup.overshoot_pct | <= 5 | % | 0.03683 (iload=0.2m), 0 (iload=20m) | 0.1449 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | iq | iq.iq_ua | <= 500 | uA | 369.9 | 369.9 (tt) | schematic with sense_core extracted | met on the schematic |
-| model_agreement | model.agree_10ma_pct_fs | <= 0.5 | % FS | not run | not run | not run | not measured |
-| dynamic_range (stretch) | model.dr_db | >= 70 | dB | not run | not run | not run | not measured (stretch) |
-| temperature_trim (stretch) | model.temp_err_pct_fs | <= 0.5 | % FS | not run | not run | not run | not measured (stretch) |
-| logic_bench | logic.failures | <= 0 |  | not run | not run | not run | not measured |
-| logic_setup | flow.setup_slack_ns | >= 0 | ns | not run | not run | not run | not measured |
-| logic_hold | flow.hold_slack_ns | >= 0 | ns | not run | not run | not run | not measured |
-| logic_routing | flow.violations | <= 0 |  | not run | not run | not run | not measured |
-| release_overshoot | release.peak_pct | <= 5 | % | 3.601 | 4.597 (ss_hot) | schematic with sense_core extracted | met on the schematic |
+| model_agreement | model.agree_10ma_pct_fs | <= 0.5 | % FS | 0.0005486 | 0.001339 (ss_cold) | model, fitted to schematic with sense_core extracted | met on the schematic |
+| dynamic_range (stretch) | model.dr_db | >= 70 | dB | 75.75 | 74.56 (ss_hot) | model, fitted to schematic with sense_core extracted | met on the schematic (stretch) |
+| temperature_trim (stretch) | model.temp_err_pct_fs | <= 0.5 | % FS | 3.113 | 3.124 (ss_cold) | model, fitted to schematic with sense_core extracted | missed on the schematic (stretch) |
+| logic_bench | logic.failures | <= 0 |  | 0 | 0 (tt) | RTL | met |
+| logic_setup | flow.setup_slack_ns | >= 0 | ns | 96.22 | 96.22 (tt) | routed controller | met |
+| logic_hold | flow.hold_slack_ns | >= 0 | ns | 0.2089 | 0.2089 (tt) | routed controller | met |
+| logic_routing | flow.violations | <= 0 |  | 0 | 0 (tt) | routed controller | met |
+| release_overshoot | release.peak_pct | <= 5 | % | 3.601 | 4.596 (ss_hot) | schematic with sense_core extracted | met on the schematic |
 | headroom | headroom.min_margin_mv | >= 0 | mV | not run | 23.37 (ff_hot) | schematic with sense_core extracted | met on the schematic |
 | sense_stability_mismatch | ccii.peaking_db | <= 2.3 | dB | 0 to 0 over 30 samples at 2 points each | 0 (tt iload=0.2m sample 1) | extracted layout of sense_core | met |
 | vout_mismatch | reg.vout_err_pct | <= 1.5 | % | 0.04833 to 0.7162 over 30 samples at 3 points each | 0.7162 (tt vdd=3.6 sample 9) | schematic with sense_core extracted | met on the schematic |
 | iq_mismatch | iq.iq_ua | <= 500 | uA | 345 to 387 over 30 samples | 387 (tt sample 25) | schematic with sense_core extracted | met on the schematic |
-| sense_mismatch_corners | sense.ierr_pct_fs | <= 4 | % FS | not run | 2.79 (ss_cold sample 10) | schematic with sense_core extracted | met on the schematic |
+| sense_mismatch_corners | sense.ierr_pct_fs | <= 4 | % FS | not run | 2.789 (ss_cold sample 10) | schematic with sense_core extracted | met on the schematic |
 | headroom_mismatch | headroom.min_margin_mv | >= 0 | mV | not run | 1.185 (ff_hot sample 16) | schematic with sense_core extracted | met on the schematic |
-| clamp_phase_margin | clamp.pm_deg | >= 45 | deg | 53.82 (push=0.5m), 56.21 (push=5m), 55.25 (push=13m) | 51.3 (ff_hot push=0.5m) | schematic with sense_core extracted | met on the schematic |
+| mux_overlap | testmux.overlap_v | <= 0.3 | V | not run | not run | not run | not measured |
+| mux_break | testmux.break_error_cycles | <= 0.1 | cycles | not run | not run | not run | not measured |
+| mux_ground | testmux.atest_ground_mv | <= 2.5 | mV | not run | not run | not run | not measured |
+| mux_reset | testmux.reset_drive_v | <= 0.3 | V | not run | not run | not run | not measured |
+| psrr | psrr.psrr_1khz_db | >= 40 | dB | 53.34 | 46.07 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| clamp_phase_margin | clamp.pm_deg | >= 45 | deg | 53.8 (push=0.5m), 56.23 (push=5m), 55.27 (push=13m) | 51.28 (ff_hot push=0.5m) | schematic with sense_core extracted | met on the schematic |
 | startup_fast | startup.fast_overshoot_pct | <= 5 | % | 0.03683 (iload=0.2m), 0 (iload=20m) | 0.1449 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | startup_fast_time | startup.fast_settle_us | <= 50 | us | 13.52 (iload=0.2m), 13.6 (iload=20m) | 16.95 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
 | startup_late_vref | startup.late_overshoot_pct | <= 5 | % | 0.03683 (iload=0.2m), 0 (iload=20m) | 0.1449 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | startup_late_vref_time | startup.late_settle_us | <= 50 | us | 13.53 (iload=0.2m), 13.61 (iload=20m) | 16.71 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
-| sense_startup | startup.sense_settle_us | <= 50 | us | 37.19 (iload=0.2m), 19.26 (iload=20m) | 43.79 (ss_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
+| sense_startup | startup.sense_settle_us | <= 50 | us | 37.19 (iload=0.2m), 19.27 (iload=20m) | 43.54 (ss_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | line_transient | line.dev_pct | <= 3 | % | 2.131 (iload=0.2m), 2.269 (iload=20m) | 2.93 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
+| model_agreement_mismatch | model_mismatch.agree_10ma_pct_fs | <= 0.5 | % FS | 0.0004267 to 0.07225 over 30 samples | 0.07225 (tt sample 10) | schematic with sense_core extracted | met on the schematic |
 | core_sense | core.ierr_pct_fs | <= 2 | % FS | 0.03372 | 0.08354 (ff_cold) | extracted layout | met |
 <!-- results: end -->
 
 ### Curves
 
 The curves below are drawn by `tools/plots.py` (`make plots`) from the same
-signoff run `mudsense` as the table, on the schematic with the sense core extracted.
+signoff run `mudsense` as the table, on the schematic with the sense core
+extracted. The mudsense datasheet (`doc/datasheet.rst`) holds the others:
+VSNS noise, VSNS settling, line transient, PSRR and start-up.
 
 ![Sense current error before trim and sense voltage error after the two-point trim, five corners and 30 mismatch samples at tt](doc/img/sense_error.png)
 
