@@ -100,7 +100,10 @@ machine (`signoff help`). It runs every testbench of `signoff/mudsense.toml`
 at the five locked corners and holds each figure to the specification's
 limits in `signoff/mudsense.limits.toml`, an unchanged copy of the locked
 file. The sense core, drawn in Magic, is simulated in every testbench of the
-whole circuit from its extracted netlist; the other blocks are schematics.
+whole circuit from its extracted netlist; the other blocks are schematics,
+and the controller is its routed netlist on the kit's standard-cell SPICE.
+The controller's RTL testbenches, its flow's slack and violations, and the
+sense model are command testbenches of the same configuration.
 `signoff/sense_core.toml` judges the drawn core alone, with the locked limits
 of `signoff/sense_core.limits.toml`: DRC (the kit's KLayout deck and Magic),
 LVS (Netgen) against the core's schematic, extraction, and the core
