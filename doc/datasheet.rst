@@ -201,11 +201,11 @@ controller's RTL and its routed netlist.
    * - test_mode
      - <= 0.5
      - % FS
-     - not run
-     - not run
+     - 0.00024
+     - 0.00192 (ss_hot)
      - mudsense
-     - not run
-     - not measured
+     - schematic with sense_core extracted
+     - met on the schematic
    * - sense_stability
      - <= 2.3
      - dB
@@ -385,35 +385,35 @@ controller's RTL and its routed netlist.
    * - mux_overlap
      - <= 0.3
      - V
-     - not run
-     - not run
+     - 0.04239
+     - 0.04523 (ff_hot)
      - mudsense
-     - not run
-     - not measured
+     - schematic with sense_core extracted
+     - met on the schematic
    * - mux_break
      - <= 0.1
      - cycles
-     - not run
-     - not run
+     - 0.00063
+     - 0.502 (ff_hot)
      - mudsense
-     - not run
-     - not measured
+     - schematic with sense_core extracted
+     - missed on the schematic
    * - mux_ground
      - <= 2.5
      - mV
-     - not run
-     - not run
+     - 0.0001231
+     - 0.0002253 (ff_hot)
      - mudsense
-     - not run
-     - not measured
+     - schematic with sense_core extracted
+     - met on the schematic
    * - mux_reset
      - <= 0.3
      - V
-     - not run
-     - not run
+     - 1.208e-05
+     - 1.565e-05 (ff_hot)
      - mudsense
-     - not run
-     - not measured
+     - schematic with sense_core extracted
+     - met on the schematic
    * - psrr
      - >= 40
      - dB
@@ -626,6 +626,11 @@ no clock. RSTN is released on a clock edge through two flops of its own.
      - 6
      - 600 ns
 
+In the sign-off run of Section 10 one break of ten, on leaving test mode at
+ff_hot and 20 mA, read 1.5 cycles, with the ground switch's gate rising at
+a falling clock edge; both switches still never conducted together
+(row mux_overlap). The row mux_break stays open until the cause is found.
+
 ATEST settles to the 0.5 % FS row within 10 us of a change of mode with the
 tester load of 1 kOhm and 50 pF. The 50 pF pulls VSNS down when the sense
 switch closes, and VSNS recovers through the sense resistor with a time
@@ -782,7 +787,9 @@ with 30 fixed-seed mismatch samples where matching matters, and holds each
 figure to the specification's locked limits and the project's own rows.
 ``sense_core`` judges the drawn core alone: DRC in Magic and in the kit's
 KLayout deck, LVS in Netgen, extraction, and the core testbench at the five
-corners. The runs below were made at the revision of this datasheet.
+corners. The runs below were made on a clean clone of the commit before
+this datasheet's last edits, which touch only documents and the pending
+list. Figures in Sections 4 and 6 come from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -791,7 +798,15 @@ corners. The runs below were made at the revision of this datasheet.
    * - Run
      - Result
      - Open items
-@@runs@@
+   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit 0bffba2, empty HOME
+     - SIGNOFF FAIL: 37 of 38 rows met; mux_break missed at ff_hot and 20 mA (1.498 cycles); 3 of 3 faults caught
+     - mux_break at ff_hot; temperature_trim (stretch, unmet)
+   * - ``signoff run signoff/sense_core.toml`` in the same run
+     - SIGNOFF PASS: DRC, LVS, extraction, row core_sense, 1 of 1 fault caught
+     - none
+   * - ``.ci/run``, the same clone
+     - pytest 128 passed; wall time 3896 s, against the 30 minutes aimed at
+     - the failing run above
 
 Each planted fault is a patch that the sign-off applies to a copy of the
 project, and each must make its row fail.
