@@ -11,8 +11,10 @@ gate drive that both switches held at once stayed 0.045 V.
 Cause: not found yet. The same deck, rerun by hand at ff_hot and 20 mA with
 every node saved and the run ending at 15 us, read 2.0005 cycles, with
 GROUND_ON rising at the clock's rising edge. Rerun with both loads as in CI
-and three more nodes saved, it read 2.0003 cycles. The controller's netlist
-and the cells of both runs are the same as CI's. A glitch on the ground
+and three more nodes saved, it read 2.0003 cycles, and CI's own deck, with
+only its folder changed, read 2.0003 cycles too. The controller's netlist
+and the cells of these runs are the same as CI's, so the same deck gave two
+results, and the row must be treated as flaky until that is explained. A glitch on the ground
 switch's gate at the falling clock edge, or a time step of that run, has
 not been told apart.
 
