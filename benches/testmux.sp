@@ -40,6 +40,17 @@ CPIN    APIN    0       50p
 XDUT VIN 0 VOUT VREF VSNS SNSRTN TEST ATEST CLK RSTN mudsense
 
 * ------------------------------------------------------------------------------
+* Accuracy
+* ------------------------------------------------------------------------------
+* The kit's cell netlists give their transistors no drain or source area, so
+* a flop's latch node holds only about 2 fC. With the default trtol of 7 the
+* truncation-error check let a 0.28 ns step at a falling clock edge flip the
+* ground switch's flop at ff_hot, with its clock high and its inputs steady
+* (a break of 1.5 cycles). trtol = 1 holds the step to its error estimate;
+* the flop then keeps its state, and the run takes about 1.5 times as long.
+.options trtol=1
+
+* ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 * Each load is held for a whole run. VSNS is read at the end of the first

@@ -8,18 +8,33 @@ clock edge, 150 ns after the sense switch's gate fell. The other nine
 breaks of the five corners read 2.0002 to 2.001 cycles, and the largest
 gate drive that both switches held at once stayed 0.045 V.
 
-Cause: not found yet. The same deck, rerun by hand at ff_hot and 20 mA with
-every node saved and the run ending at 15 us, read 2.0005 cycles, with
-GROUND_ON rising at the clock's rising edge. Rerun with both loads as in CI
-and three more nodes saved, it read 2.0003 cycles, and CI's own deck, with
-only its folder changed, read 2.0003 cycles too. The controller's netlist
-and the cells of these runs are the same as CI's, so the same deck gave two
-results, and the row must be treated as flaky until that is explained. A glitch on the ground
-switch's gate at the falling clock edge, or a time step of that run, has
-not been told apart.
+The run is not flaky. Hand reruns of the same deck had read 2.0003 to
+2.0005 cycles, but they ran without the ``.spiceinit`` that signoff writes
+beside its decks, and so without ngspice's HSPICE compatibility mode
+(``ngbehavior=hsa``). With that file in the run folder, the CI deck reads
+1.498 cycles every time, and ``signoff sim`` at ff_hot reads it too.
 
-Fix: none yet. The row stands in signoff/pending with its figure.
+Cause: a step of the simulator, not the circuit. With the controller's
+internal nets written out, the ground switch's flop (a sky130_fd_sc_hd
+dfstp_1) changed state at 13.4761 us, while its clock pin was still high,
+its D input and SET_B were steady and VOUT moved by under 5 mV. Its master
+latch flipped within one 0.28 ns time step, as the controller's clock root
+fell. The kit's cell netlists give their transistors no drain or source
+area, so a latch node holds only about 1 fF, some 2 fC at 1.8 V. The
+transient's truncation-error check, with ngspice's default trtol of 7,
+accepted the step into the latch's other stable state. The changed
+compatibility mode only moved the time steps.
 
-Figures: `.ci/run` on a clean clone (signoff run `mudsense`, schematic with
-the sense core extracted and the routed controller), and one hand rerun of
-its testmux deck at ff_hot.
+Fix: the testmux testbench sets ``.options trtol=1``, which holds each step
+to its error estimate. The same deck at ff_hot then takes steps of 10 to
+20 ps at that edge, the flop keeps its state, and the break reads 2.0001
+cycles at both loads. A charge tolerance of 0.1 fC (``chgtol=1e-16``)
+also read 2.0001 cycles but took 24 minutes against 15. The run takes
+about 1.5 times as long as before, so the testbench's time-out is 90
+minutes.
+
+Figures: the CI run of a clean clone (signoff run ``mudsense``, schematic
+with the sense core extracted and the routed controller); hand reruns of
+its testmux deck at ff_hot with signoff's ``.spiceinit``, with and without
+it, and with each of the two tolerances; ``signoff sim`` of the testmux
+testbench at ff_hot before and after the fix.
