@@ -201,8 +201,8 @@ controller's RTL and its routed netlist.
    * - test_mode
      - <= 0.5
      - % FS
-     - 0.00024
-     - 0.00192 (ss_hot)
+     - 0.00034
+     - 0.0019 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -385,32 +385,32 @@ controller's RTL and its routed netlist.
    * - mux_overlap
      - <= 0.3
      - V
-     - 0.04239
-     - 0.04523 (ff_hot)
+     - 0.04419
+     - 0.04618 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_break
      - <= 0.1
      - cycles
-     - 0.00063
-     - 0.502 (ff_hot)
+     - 0.00073
+     - 0.00087 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
-     - missed on the schematic
+     - met on the schematic
    * - mux_ground
      - <= 2.5
      - mV
-     - 0.0001231
-     - 0.0002253 (ff_hot)
+     - 0.0001173
+     - 0.000212 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_reset
      - <= 0.3
      - V
-     - 1.208e-05
-     - 1.565e-05 (ff_hot)
+     - 1.085e-05
+     - 1.468e-05 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -626,10 +626,12 @@ no clock. RSTN is released on a clock edge through two flops of its own.
      - 6
      - 600 ns
 
-In the sign-off run of Section 10 one break of ten, on leaving test mode at
-ff_hot and 20 mA, read 1.5 cycles, with the ground switch's gate rising at
-a falling clock edge; both switches still never conducted together
-(row mux_overlap). The row mux_break stays open until the cause is found.
+An earlier sign-off run read one break of ten, on leaving test mode at
+ff_hot and 20 mA, as 1.5 cycles. The cause was a time step of the
+simulator that flipped a flip-flop of the kit's cells, whose netlists
+carry no junction capacitance, with its clock high and its inputs steady.
+The testmux testbench now holds each step to its error estimate, and the
+break reads two cycles there (failure note "Short break at ff_hot").
 
 ATEST settles to the 0.5 % FS row within 10 us of a change of mode with the
 tester load of 1 kOhm and 50 pF. The 50 pF pulls VSNS down when the sense
@@ -788,8 +790,8 @@ figure to the specification's locked limits and the project's own rows.
 ``sense_core`` judges the drawn core alone: DRC in Magic and in the kit's
 KLayout deck, LVS in Netgen, extraction, and the core testbench at the five
 corners. The runs below were made on a clean clone of the commit before
-this datasheet's last edits, which touch only documents and the pending
-list. Figures in Sections 4 and 6 come from the same runs.
+this datasheet's last edits, which touch only documents. Figures in
+Sections 4 and 6 come from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -798,15 +800,25 @@ list. Figures in Sections 4 and 6 come from the same runs.
    * - Run
      - Result
      - Open items
-   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit 0bffba2, empty HOME
-     - SIGNOFF FAIL: 37 of 38 rows met; mux_break missed at ff_hot and 20 mA (1.498 cycles); 3 of 3 faults caught
-     - mux_break at ff_hot; temperature_trim (stretch, unmet)
+   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit 85e4d4a, empty HOME
+     - SIGNOFF PASS: 38 of 38 rows met; 3 of 3 faults caught
+     - temperature_trim (stretch, unmet)
    * - ``signoff run signoff/sense_core.toml`` in the same run
      - SIGNOFF PASS: DRC, LVS, extraction, row core_sense, 1 of 1 fault caught
      - none
    * - ``.ci/run``, the same clone
-     - pytest 128 passed; wall time 3896 s, against the 30 minutes aimed at
-     - the failing run above
+     - pytest 128 passed; wall time 3436 s, against the 30 minutes aimed at
+     - none
+
+The run takes almost twice the 30 minutes aimed at. The controller's
+standard cells, about 300 transistors in the kit's models, are part of
+every testbench of the whole circuit, and they make each operating point
+about 2.6 times as costly (the sense testbench at tt: 26 s against 10 s
+without them, run by hand). Every operating point of this circuit also
+needs ngspice's gmin stepping, from scratch and from a neighbouring load
+alike, so a DC sweep saves nothing. The testmux testbench also holds each
+time step to its error estimate (Section 5). Nothing was left out to
+shorten the run.
 
 Each planted fault is a patch that the sign-off applies to a copy of the
 project, and each must make its row fail.

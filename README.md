@@ -32,8 +32,10 @@ the project's own rows of `signoff/mudsense.toml`, with the figure at the
 typical corner and at the worst corner or sample. A row whose figure
 misses, or whose part is not built yet, stands in `signoff/pending`. The
 figures come from the sign-off runs of `.ci/run` on a clean clone of commit
-0bffba2, which ended SIGNOFF FAIL for `mudsense` on the row mux_break at
-ff_hot (listed in `signoff/pending`) and SIGNOFF PASS for `sense_core`.
+85e4d4a with an empty HOME, which ended SIGNOFF PASS for both `mudsense` and
+`sense_core` in 3436 s of wall time, against the 30 minutes aimed at. The
+stretch row temperature_trim is measured, missed and listed in
+`signoff/pending`; stretch rows gate nothing.
 
 <!-- results: begin -->
 Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; written by tools/results_table.py from each run's spec/values.csv and spec/table.md. The Source column gives each row's netlist: the extracted layout, or the schematic with the cells that the row's testbench simulated from their extraction, read from the head of each run's cells.spice. signoff's status of a row of the whole circuit says 'on the schematic' because its other blocks are schematics.
@@ -44,7 +46,7 @@ Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; 
 | sense_untrimmed | sense.ierr_pct_fs | <= 2 | % FS | 0.07129 | 0.09098 (ff_cold) | schematic with sense_core extracted | met on the schematic |
 | sense_mismatch | sense.ierr_pct_fs | <= 4 | % FS | 0.05885 to 2.404 over 30 samples | 2.404 (tt sample 10) | schematic with sense_core extracted | met on the schematic |
 | sense_trimmed | sense.vtrim_err_pct_fs | <= 1 | % FS | 0.01668 | 0.01668 (tt) | schematic with sense_core extracted | met on the schematic |
-| test_mode | testmux.delta_pct_fs | <= 0.5 | % FS | 0.00024 | 0.00192 (ss_hot) | schematic with sense_core extracted | met on the schematic |
+| test_mode | testmux.delta_pct_fs | <= 0.5 | % FS | 0.00034 | 0.0019 (ss_hot) | schematic with sense_core extracted | met on the schematic |
 | sense_stability | ccii.peaking_db | <= 2.3 | dB | 0 (iload=0.2m), 0 (iload=20m) | 0 (tt iload=0.2m) | extracted layout of sense_core | met |
 | vout | reg.vout_err_pct | <= 3 | % | 0.08017 (vdd=2.4), 0.05964 (vdd=3.3), 0.05497 (vdd=3.6) | 0.1449 (ff_hot vdd=3.6) | schematic with sense_core extracted | met on the schematic |
 | undershoot | step.undershoot_mv | <= 300 | mV | 114.6 | 158.3 (ss_hot) | schematic with sense_core extracted | met on the schematic |
@@ -67,10 +69,10 @@ Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; 
 | iq_mismatch | iq.iq_ua | <= 500 | uA | 345 to 387 over 30 samples | 387 (tt sample 25) | schematic with sense_core extracted | met on the schematic |
 | sense_mismatch_corners | sense.ierr_pct_fs | <= 4 | % FS | not run | 2.789 (ss_cold sample 10) | schematic with sense_core extracted | met on the schematic |
 | headroom_mismatch | headroom.min_margin_mv | >= 0 | mV | not run | 1.185 (ff_hot sample 16) | schematic with sense_core extracted | met on the schematic |
-| mux_overlap | testmux.overlap_v | <= 0.3 | V | 0.04239 | 0.04523 (ff_hot) | schematic with sense_core extracted | met on the schematic |
-| mux_break | testmux.break_error_cycles | <= 0.1 | cycles | 0.00063 | 0.502 (ff_hot) | schematic with sense_core extracted | missed on the schematic |
-| mux_ground | testmux.atest_ground_mv | <= 2.5 | mV | 0.0001231 | 0.0002253 (ff_hot) | schematic with sense_core extracted | met on the schematic |
-| mux_reset | testmux.reset_drive_v | <= 0.3 | V | 1.208e-05 | 1.565e-05 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| mux_overlap | testmux.overlap_v | <= 0.3 | V | 0.04419 | 0.04618 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| mux_break | testmux.break_error_cycles | <= 0.1 | cycles | 0.00073 | 0.00087 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| mux_ground | testmux.atest_ground_mv | <= 2.5 | mV | 0.0001173 | 0.000212 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| mux_reset | testmux.reset_drive_v | <= 0.3 | V | 1.085e-05 | 1.468e-05 (ff_hot) | schematic with sense_core extracted | met on the schematic |
 | psrr | psrr.psrr_1khz_db | >= 40 | dB | 53.34 | 46.07 (ff_hot) | schematic with sense_core extracted | met on the schematic |
 | clamp_phase_margin | clamp.pm_deg | >= 45 | deg | 53.8 (push=0.5m), 56.23 (push=5m), 55.27 (push=13m) | 51.28 (ff_hot push=0.5m) | schematic with sense_core extracted | met on the schematic |
 | startup_fast | startup.fast_overshoot_pct | <= 5 | % | 0.03683 (iload=0.2m), 0 (iload=20m) | 0.1449 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
