@@ -813,10 +813,11 @@ Sections 4 and 6 come from the same runs.
 The run takes almost twice the 30 minutes aimed at. The controller's
 standard cells, about 300 transistors in the kit's models, are part of
 every testbench of the whole circuit, and they make each operating point
-about 2.6 times as costly (the sense testbench at tt: 26 s against 10 s
-without them, run by hand). Every operating point of this circuit also
-needs ngspice's gmin stepping, from scratch and from a neighbouring load
-alike, so a DC sweep saves nothing. The testmux testbench also holds each
+about 2.6 times as costly (the sense testbench at tt, schematic with the
+sense core extracted, run by hand from the deck of an earlier CI run: 26 s
+against 10 s without them). In that testbench every operating point also
+needed ngspice's gmin stepping, from scratch and from a neighbouring load
+alike, so a DC sweep saved nothing there. The testmux testbench also holds each
 time step to its error estimate (Section 5). Nothing was left out to
 shorten the run.
 

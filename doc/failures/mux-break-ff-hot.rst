@@ -11,8 +11,9 @@ gate drive that both switches held at once stayed 0.045 V.
 The run is not flaky. Hand reruns of the same deck had read 2.0003 to
 2.0005 cycles, but they ran without the ``.spiceinit`` that signoff writes
 beside its decks, and so without ngspice's HSPICE compatibility mode
-(``ngbehavior=hsa``). With that file in the run folder, the CI deck reads
-1.498 cycles every time, and ``signoff sim`` at ff_hot reads it too.
+(``ngbehavior=hsa``). With that file in the run folder, the CI deck read
+1.498 cycles in both of two hand reruns, and ``signoff sim`` at ff_hot read
+it too.
 
 Cause: a step of the simulator, not the circuit. With the controller's
 internal nets written out, the ground switch's flop (a sky130_fd_sc_hd
@@ -22,8 +23,9 @@ latch flipped within one 0.28 ns time step, as the controller's clock root
 fell. The kit's cell netlists give their transistors no drain or source
 area, so a latch node holds only about 1 fF, some 2 fC at 1.8 V. The
 transient's truncation-error check, with ngspice's default trtol of 7,
-accepted the step into the latch's other stable state. The changed
-compatibility mode only moved the time steps.
+accepted the step into the latch's other stable state. Without the
+compatibility mode the same deck read 2.0003 cycles; which of the mode's
+effects moves the steps at that edge was not looked into.
 
 Fix: the testmux testbench sets ``.options trtol=1``, which holds each step
 to its error estimate. The same deck at ff_hot then takes steps of 10 to
