@@ -1,5 +1,5 @@
 * ==============================================================================
-* step.sp -- load step from 2 to 20 mA with a 1 us edge
+* step.sp -- load steps to 20 mA from 2 and from 0.2 mA, 1 us edges
 * ==============================================================================
 
 .param vdd=3.3
@@ -68,5 +68,19 @@ if sfin > 0
   end
 end
 echo "sense_settle_us = $&sense_settle"
+
+* from the lightest load, where the pass device starts in weak inversion
+alter @ILOAD[pwl] = [ 0 0.2m 5u 0.2m 6u 20m 26u 20m ]
+tran 5n 26u 0 10n
+wrdata step_idle_vout.txt v(vout)
+let ipre = 0
+let imin = 0
+meas tran ipre find v(vout) at=4.99u
+meas tran imin min v(vout) from=5u to=26u
+let idle_under = 9999
+if ipre > 0 & imin > 0
+  let idle_under = (ipre - imin)*1000
+end
+echo "idle_undershoot_mv = $&idle_under"
 .endc
 .end
