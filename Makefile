@@ -8,7 +8,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff table plots layout flow ctl-netlist test pytest signoff-test headroom logic profiles crossings crossing-runs clean
+.PHONY: all signoff table plots layout core-netlist flow ctl-netlist test pytest signoff-test headroom logic profiles crossings crossing-runs clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -36,6 +36,13 @@ layout:
 	    < /dev/null > magic.log 2>&1 || true
 	@test -s build/layout/sense_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
 
+# The whole-circuit testbenches simulate the core from its extraction with
+# the parallel fingers merged, about a tenth of the transistors. The core's
+# own configuration keeps Magic's unmerged extraction.
+core-netlist: layout
+	signoff extract signoff/sense_core.toml sense_core
+	python3 tools/merge_parallel.py build/extracted/sense_core.spice build/extracted/sense_core_merged.spice
+
 # ------------------------------------------------------------------------------
 # Controller
 # ------------------------------------------------------------------------------
@@ -53,7 +60,7 @@ ctl-netlist: flow
 # ------------------------------------------------------------------------------
 
 # SIGNOFF OPEN exits 0; FAIL and ERROR stop the job
-signoff: $(VENV)/.stamp layout ctl-netlist
+signoff: $(VENV)/.stamp core-netlist ctl-netlist
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -77,7 +84,7 @@ test: pytest signoff-test
 pytest: $(VENV)/.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff-test: $(VENV)/.stamp layout ctl-netlist
+signoff-test: $(VENV)/.stamp core-netlist ctl-netlist
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -107,7 +114,7 @@ logic:
 # the sense model at tt on seeded load profiles, its parameters from a fresh run
 PROFILE_RUN := build/profiles/run
 
-profiles: $(VENV)/.stamp layout
+profiles: $(VENV)/.stamp core-netlist
 	rm -rf build/profiles
 	signoff sim signoff/mudsense.toml model --corner tt --samples 0 -j 1 --out $(PROFILE_RUN)
 	$(PYTHON) -m model.profiles $(PROFILE_RUN)/spec/model/tt/command.log build/profiles/results.txt doc/profiles.rst
@@ -118,7 +125,7 @@ CROSSING_BENCHES := sense ccii loop step reg release clamp startup testmux headr
 CROSSING_RUNS    := build/crossings/runs
 CROSSING_JOBS    ?= 4
 
-crossings: layout
+crossings: core-netlist
 	rm -rf build/crossings
 	@corners=$$(python3 tools/crossings.py corners $(CROSSING_CONFIG)) || exit 1; \
 	start=$$(date +%s); \
