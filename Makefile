@@ -69,6 +69,7 @@ signoff: $(VENV)/.stamp core-netlist ctl-netlist
 table: $(VENV)/.stamp
 	$(PYTHON) tools/results_table.py build/signoff/mudsense/spec/values.csv \
 	    build/signoff/sense_core/spec/values.csv README.md doc/datasheet.rst
+	$(PYTHON) tools/sim_time.py build/signoff/mudsense build/signoff/sense_core --datasheet doc/datasheet.rst
 
 # the datasheet curves in doc/img, drawn from the same run
 plots: $(VENV)/.stamp layout
@@ -121,7 +122,7 @@ profiles: $(VENV)/.stamp core-netlist
 
 # each block's shortest bench at the crossings of the corners, CROSSING_JOBS at a time
 CROSSING_CONFIG  := crossings/crossings.toml
-CROSSING_BENCHES := sense ccii loop step reg release clamp startup testmux headroom
+CROSSING_BENCHES := sense ccii loop step reg release clamp startup testmux headroom linereg
 CROSSING_RUNS    := build/crossings/runs
 CROSSING_JOBS    ?= 4
 

@@ -118,6 +118,10 @@ The figures of Section 4 hold under the conditions below.
      -
      -
      - 0.12
+   * - Load current edge, 0.2 to 20 mA (us)
+     - 1
+     -
+     -
    * - CLK frequency (MHz), edges of 2 ns
      -
      - 10
@@ -129,6 +133,13 @@ The figures of Section 4 hold under the conditions below.
 
 The VIN slew limit follows from the line testbench: VIN edges of 10 us keep
 VOUT within 3 %, while 1 us edges take it well beyond 5 % (Section 4.2).
+Load edges must take 1 us or more. With 100 ns edges from 0.2 to 20 mA VOUT
+collapses, because 18 mA discharges the 100 pF at 0.18 V/ns long before
+the loop answers near 1 MHz. The step testbench's deck rerun by hand with
+that edge, on the schematic with the sense core extracted, pulled VOUT
+below ground into the ideal load, to -0.84 V at tt and -0.86 V at ss_hot.
+The rows undershoot and step_from_idle hold the 1 us edges from 2 and from
+0.2 mA.
 The sense rows assume that the replica sits at the centroid of the pass
 array, in the same orientation as its units (Section 8).
 
@@ -810,16 +821,27 @@ Sections 4 and 6 come from the same runs.
      - pytest 128 passed; wall time 3436 s, against the 30 minutes aimed at
      - none
 
-The run takes almost twice the 30 minutes aimed at. The controller's
-standard cells, about 300 transistors in the kit's models, are part of
-every testbench of the whole circuit, and they make each operating point
-about 2.6 times as costly (the sense testbench at tt, schematic with the
-sense core extracted, run by hand from the deck of an earlier CI run: 26 s
-against 10 s without them). In that testbench every operating point also
-needed ngspice's gmin stepping, from scratch and from a neighbouring load
-alike, so a DC sweep saved nothing there. The testmux testbench also holds each
-time step to its error estimate (Section 5). Nothing was left out to
-shorten the run.
+The sign-off is held to 240 CPU minutes of simulation, so that a machine
+of two cores finishes CI within its limit, and no run may take over 30
+minutes. The table below gives each testbench's summed simulation time
+over its run folders, from the time its deck was written to the end of its
+log, in the runs above. It is written by ``tools/sim_time.py`` (``make
+table``).
+
+.. sim-time: begin
+.. sim-time: end
+
+Every operating point of the whole circuit needs ngspice's gmin stepping,
+about 900 Newton iterations at tt and 2600 at the ss corners, because the
+high-gain loops converge only from close to their solution, and ngspice
+solves every point of a DC sweep from scratch in the HSPICE compatibility
+mode that signoff sets (failure note "Operating points that always need
+gmin stepping"). The whole-circuit testbenches therefore simulate the
+sense core from its extraction with the parallel fingers merged, which
+makes each iteration about 45 % cheaper. The controller's standard cells,
+about 300 transistors in the kit's models, are part of every testbench of
+the whole circuit, and the testmux testbench holds each time step to its
+error estimate (Section 5). Nothing was left out to shorten the run.
 
 Each planted fault is a patch that the sign-off applies to a copy of the
 project, and each must make its row fail.

@@ -69,3 +69,23 @@ def test_writes_between_markers(tmp_path):
     assert sim_time.main([str(tmp_path / "mudsense"), "--datasheet", str(sheet)]) == 0
     text = sheet.read_text(encoding="utf-8")
     assert "old" not in text and "``mudsense``" in text and "1.5" in text and text.endswith("after\n")
+
+
+def test_fault_reruns_count_apart(tmp_path):
+    make_run(tmp_path / "spec" / "model" / "tt", "command.log.cmd", "command.log", 30)
+    make_run(tmp_path / "faults" / "cascode" / "run" / "spec" / "model" / "tt", "command.log.cmd", "command.log", 40)
+    times = sim_time.bench_times(tmp_path)
+    assert times == {"model": [30.0], "model, fault cascode": [40.0]}
+
+
+def test_fault_without_rerun_fails(tmp_path):
+    make_run(tmp_path / "spec" / "model" / "tt", "command.log.cmd", "command.log", 30)
+    (tmp_path / "faults" / "cascode").mkdir(parents=True)
+    with pytest.raises(ValueError, match="no rerun"):
+        sim_time.bench_times(tmp_path)
+
+
+def test_fault_caught_without_simulation_adds_nothing(tmp_path):
+    make_run(tmp_path / "spec" / "core" / "tt", "run.sp", "run.log", 30)
+    (tmp_path / "faults" / "crossed" / "run").mkdir(parents=True)
+    assert sim_time.bench_times(tmp_path) == {"core": [30.0]}

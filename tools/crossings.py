@@ -24,6 +24,7 @@ BLOCKS = {
     "startup":  "the bias and the soft start",
     "testmux":  "the test mux",
     "headroom": "the headroom of the sense core and the error amplifier",
+    "linereg":  "the DC line regulation",
 }
 
 STATUSES = ("met", "missed", "failed")

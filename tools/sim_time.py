@@ -30,19 +30,32 @@ def run_seconds(folder):
     raise ValueError(f"{folder} holds no finished run")
 
 
-def bench_times(run_dir):
-    """{bench: [seconds of each run]} under a signoff run's spec folder, and of its faults."""
-    spec = run_dir / "spec"
-    if not spec.is_dir():
-        raise ValueError(f"{run_dir} has no spec folder")
+def spec_times(spec, label="{bench}"):
+    """{label: [seconds of each run]} of every testbench under a spec folder."""
     times = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         folders = sorted(path for path in bench.iterdir() if path.is_dir())
         if not folders:
             raise ValueError(f"{bench} holds no run")
-        times[bench.name] = [run_seconds(folder) for folder in folders]
+        times[label.format(bench=bench.name)] = [run_seconds(folder) for folder in folders]
+    return times
+
+
+def bench_times(run_dir):
+    """{bench: [seconds of each run]} of a signoff run, its planted faults' reruns apart."""
+    spec = run_dir / "spec"
+    if not spec.is_dir():
+        raise ValueError(f"{run_dir} has no spec folder")
+    times = spec_times(spec)
     if not times:
         raise ValueError(f"{spec} holds no testbench")
+    faults = run_dir / "faults"
+    for fault in sorted(faults.iterdir()) if faults.is_dir() else []:
+        # a fault that LVS catches reruns no testbench
+        if not (fault / "run").is_dir():
+            raise ValueError(f"{fault} has no rerun")
+        if (fault / "run" / "spec").is_dir():
+            times.update(spec_times(fault / "run" / "spec", f"{{bench}}, fault {fault.name}"))
     return times
 
 

@@ -125,9 +125,10 @@ Netgen, KLayout, Verilator 5 and Icarus Verilog, OpenROAD-flow-scripts under
 
 | command | action |
 |---|---|
-| `make` | runs `signoff run` on every configuration in `signoff/`, then writes the results table and the curves above |
+| `make` | runs `signoff run` on every configuration in `signoff/`, then writes the results table, the datasheet's table of simulation time and the curves above |
 | `make test` | runs pytest, then `signoff run` on every configuration, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
 | `make layout` | draws the sense core in Magic from `layout/sense_core.tcl` into `build/layout/sense_core.gds` |
+| `make core-netlist` | extracts the drawn core with `signoff extract` and merges its parallel fingers into `build/extracted/sense_core_merged.spice`, the netlist of the core in every testbench of the whole circuit |
 | `make flow` | takes the controller `rtl/mudsense_ctl.sv` through the stock OpenROAD flow into `build/flow`, then times its slow and fast corners one at a time |
 | `make ctl-netlist` | writes the routed controller as the SPICE subcircuit `build/ctl/mudsense_ctl.sp` in the kit's sky130_fd_sc_hd cells |
 | `make headroom` | prints Vds less Vdsat of the core and error amplifier devices at ss_cold and ff_hot |
@@ -219,14 +220,15 @@ source from SNSRTN to VSS.
 | psrr | AC from VIN to VOUT at 0.2 and 20 mA | psrr_1khz_db, the worse load, row psrr of the project; each load's figures at 1 kHz and 1 MHz printed |
 | ccii | sense core alone, PG driven as a low-impedance voltage around the bias of a diode-connected replica unit | peaking_db of the Z current, 1 kHz to 1 GHz; with 30 mismatch samples at tt, sense_stability_mismatch, a row of the project |
 | reg | DC load sweep at VIN 2.4, 3.3 and 3.6 V | vout_err_pct; with 30 mismatch samples at tt, vout_mismatch, a row of the project |
-| step | 2 to 20 mA in 1 us | undershoot_mv, settle_us; sense_settle_us (VSNS within 1 % FS) printed |
+| step | 2 to 20 mA in 1 us, then 0.2 to 20 mA in 1 us | undershoot_mv, settle_us; idle_undershoot_mv (from 0.2 mA), row step_from_idle of the project; sense_settle_us (VSNS within 1 % FS) printed |
 | release | 20 to 2 mA and 20 to 0.2 mA in 1 us | peak_pct, a row of the project; sense_settle_us after the release to 0.2 mA printed |
 | loop | Tian's injection at VFB | pm_deg, ugf_mhz, gm_db |
 | startup | VIN ramps from 0 in 10 us, in 1 us, in 100 us, and in 10 us with VREF arriving 30 us late, at 0.2 and 20 mA | settle_us, overshoot_pct; fast_overshoot_pct, fast_settle_us, late_overshoot_pct, late_settle_us (from VREF's arrival) and sense_settle_us (the sense current within 1 % of its final value), rows of the project; slow_overshoot_pct printed |
 | line | VIN steps from 2.4 to 3.6 V and back with 10 us edges, then with 1 us edges, at 0.2 and 20 mA | dev_pct (10 us edges), line_transient, a row of the project; fast_peak_pct and fast_under_mv (1 us edges) printed |
-| clamp | 0.2 mA of load and 0.5, 5 or 13 mA pushed into VOUT, Tian's injection at the link between the clamp's gate node and the shunt gate | pm_deg, clamp_phase_margin, a row of the project; ugf_mhz, gm_db, shunt_ma printed |
+| linereg | operating points at VIN of 2.4 and 3.6 V, at 0.2 and 20 mA, at every corner whatever its vdd | change_pct, VOUT's change in % of 1.8 V at the worse load, row line_regulation of the project |
+| clamp | 0.2 mA of load and 0.1, 0.26, 0.5, 5 or 13 mA pushed into VOUT, Tian's injection at the link between the clamp's gate node and the shunt gate | pm_deg, clamp_phase_margin, a row of the project; ugf_mhz, gm_db, shunt_ma printed |
 | iq | 100 us transient at 0.2 mA | iq_ua; with 30 mismatch samples at tt, iq_mismatch, a row of the project |
-| headroom | a command bench (`python3 -m mudsense.headroom`) that writes its deck from `benches/headroom.sp`: ss_cold with VOUT 3% low at 20 mA, ff_hot at 0.2 mA. It finds each listed device of the sense core by its drain, gate and source nets, so that it reads the extracted core too, and prints a failing figure when one is missing | min_margin_mv, devices_listed, devices_read; rows headroom and, with 30 mismatch samples at ss_cold and ff_hot, headroom_mismatch of the project |
+| headroom | a command bench (`python3 -m mudsense.headroom`) that writes its deck from `benches/headroom.sp`: at 2.4 V (ss_cold, ss_hot) with VOUT 3% low at 20 mA, above 3 V (tt, ff_cold, ff_hot) at 0.2 mA. It finds each listed device of the sense core by its drain, gate and source nets, so that it reads the extracted core too, and prints a failing figure when one is missing | min_margin_mv, devices_listed, devices_read; rows headroom (25 mV at the five corners) and, with 30 mismatch samples at ss_cold and ff_hot, headroom_mismatch (10 mV) of the project |
 | logic | a command bench (`python3 -m mudsense.logic`) on the test mux sequencer `rtl/mudsense_ctl.sv`. A Verilator testbench drives 200000 cycles of fixed-seed random TEST changes and RSTN pulses, some between two edges, against a reference model, and checks that the switches never both close, open for exactly two cycles between modes and ground ATEST in reset. An Icarus test holds RSTN low from time zero and fails on any unknown output | failures, the sum over both; row logic_bench. A missing tool, a build error or a testbench that prints no verdict fails the command |
 | flow | a command bench (`python3 -m mudsense.flow`) that reads the reports of `make flow`: OpenSTA with the slow Liberty (ss, 1.44 V, -40 C) and then the fast one (ff, 1.95 V, -40 C) loaded alone, a 5 % derate, on the routed database with its parasitics, and the router's DRC, antenna and unrouted-net counts. A missing report or section fails the command | setup_slack_ns, hold_slack_ns, violations; rows logic_setup, logic_hold and logic_routing |
 | model | a command bench (`python3 -m model.bench`) that writes its deck from `benches/model.sp`: operating points at 0.2, 2, 5, 10, 15 and 20 mA at -40, 27 and 85 C and the corner's own temperature, and .noise of VSNS from the load, 100 Hz to 1 MHz at 20 points a decade, at 0.2 and 20 mA. It fits the model of `model/sense.py` without the 10 mA point, fails the run when a res_high_po of the netlist shows no thermal noise (shorted dummies aside), and applies the two-point trim of `mudsense/trim.py` to the model fitted over temperature. It simulates the sense chain, the top without its controller, with the mux drivers at the controller's reset levels | agree_10ma_pct_fs, dr_db (an estimate from .noise), temp_err_pct_fs; the fit, the noise and the VSNS coefficient printed |
@@ -247,5 +249,5 @@ source from SNSRTN to VSS.
 | `model/` | the behavioural sense model, its command bench and the load profiles |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `tools/` | the routed controller's SPICE writer, the generators of the results table, of the curves and layout picture in `doc/img/` and of `doc/crossings.rst` |
+| `tools/` | the routed controller's SPICE writer, the merge of the core's parallel fingers, the generators of the results table, of the datasheet's table of simulation time, of the curves and layout picture in `doc/img/` and of `doc/crossings.rst` |
 | `doc/` | the datasheet, design review record, the crossings record, the worst mismatch samples by cause, the sense voltage over temperature, the load profile table, and a design note on each failure in `doc/failures/` |
