@@ -5,15 +5,15 @@
 .subckt ldo_ea VIN VSS VOUT REFSS VFB EAO IB_EA
 
 * NMOS bias, self-biased cascode diode
-* IB_EA is the cascode gate and NB the mirror gate. RN drops 0.35 V, which
+* IB_EA is the cascode gate and NB the mirror gate. RN drops 0.45 V, which
 * sets the Vds of every NMOS mirror device.
-XRN   IB_EA NB  VSS  sky130_fd_pr__res_high_po w=0.35 l=34 mult=1 m=1 $ 35 kOhm, 0.35 V at 10 uA
+XRN   IB_EA NB  VSS  sky130_fd_pr__res_high_po w=0.35 l=44 mult=1 m=1 $ 45 kOhm, 0.45 V at 10 uA
 XMN1C NB   IB_EA N1  VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ unit cascode, 10 uA
 XMN1  N1   NB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ unit mirror, 10 uA
 
 * PMOS bias, self-biased cascode diode
 * RP drops 0.14 V, the Vsd of the folding sources, to leave EAO room to
-* reach VIN - 0.27 V at ff_hot. RX sets PB2 0.5 V below PB for the
+* reach VIN - 0.28 V at fs_hot. RX sets PB2 0.5 V below PB for the
 * level shift in the left branch.
 XMN2  PB2  NB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ unit mirror, 10 uA
 XRP   PA   PB   VSS  sky130_fd_pr__res_high_po w=0.35 l=13 mult=1 m=1 $ 14 kOhm, 0.14 V at 10 uA
@@ -49,8 +49,8 @@ XMLS  D1   PB2  D1X  VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1 ad=5.8 as=5.
 * NMOS cascode mirror load
 XMNC1 D1   IB_EA M1  VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ 10 uA, density of XMN1C
 XMNC2 EAO  IB_EA M2  VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ 10 uA, density of XMN1C
-XMM1  M1   D1   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=2 m=2 $ 10 uA, long for low gm and match
-XMM2  M2   D1   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=2 m=2 $ matched to XMM1
+XMM1  M1   D1   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=4 m=4 $ 10 uA, long for low gm, wide for Vdsat near 0.16 V hot
+XMM2  M2   D1   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 mult=4 m=4 $ matched to XMM1
 
 * Miller compensation
 XCC   VOUT EAO  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=6 m=6 $ 12 pF, crossover near 0.72 MHz
