@@ -20,7 +20,12 @@ third review, in which each case was run in ngspice on the schematic of the
 whole circuit before the sense core was drawn. Findings R4-1 to R4-5 come
 from a fourth review, of the controller in the whole circuit and of the
 model testbench, once both were built, with traces through the RTL and
-ngspice runs of the routed controller's cells.
+ngspice runs of the routed controller's cells. Findings R5-1 to R5-14 come
+from a fifth review, of the signed-off circuit with the extracted core and
+the controller's netlist (R5-1 to R5-3 and R5-14, run in ngspice) and of
+the plan's sections beyond the specification (R5-4 to R5-13). A finding of
+that review whose part is not built yet is marked open, with the section
+of the mudsense architecture that takes it.
 
 Figures in the failing-case column are the reviewers' estimates from the
 plan (DR1 to R2-2) or their ngspice runs (R3-1 to R3-11). Figures in the fix
@@ -201,3 +206,73 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
      - minor
      - None. The bend at the corners is under 0.1 % FS, so no row at 0.5 % FS can tell it from zero there. The fit's unit tests pin the bend's sign and size, and the planted fault cascode_diode_short, which bends the transfer by taking the Z mirror out of saturation near 6.6 mA, is caught by model_agreement.
      - ``tests/test_model.py``; the [[fault]] cascode_diode_short.patch of the signoff run ``mudsense``
+   * - R5-1
+     - At fs, 3.6 V, 85 C and 0.2 mA the error amplifier's output cascode XMC2 left saturation by 67.6 mV, and VOUT read 1.8012 V at 2.4 V but 1.8217 V at 3.6 V, against under 2 mV of line change at the five corners.
+     - serious
+     - @R5-1-FIX@
+     - rows headroom (25 mV at the five corners), headroom_mismatch (10 mV in 30 samples at ss_cold and ff_hot) and line_regulation (0.2 % at the five corners) of the project; ``make crossings`` with the headroom and linereg testbenches at the 18 crossings (Crossings record)
+   * - R5-2
+     - With 0.26 mA pushed into VOUT the clamp loop kept 31 to 38 degrees at the five corners; its closed-loop output impedance peaked at 1.89 times the 100 pF line at ss, 2.4 V, 85 C.
+     - serious
+     - @R5-2-FIX@
+     - row clamp_phase_margin of the project with 0.1, 0.26, 0.5, 5 and 13 mA pushed at the five corners; ``make crossings`` with the clamp testbench
+   * - R5-3
+     - No current limit: with VOUT held at 0 V through 1 Ohm the pass device carried 219 mA at tt and 342 mA at ff, 3.6 V, -40 C, while the sense read 4.3 and 17.7 mA.
+     - serious
+     - Open: the current limit ldo_ilim of the mudsense architecture, Section 15, is not built yet.
+     - none yet
+   * - R5-4
+     - A short reads as no load: with 40 mA forced through the pass device VSNS fell from about 1 V at VOUT = 1.8 V to 0.25 to 0.44 V at 0.4 V and to 0 V at VOUT = 0, since X rises to VIN and the replica loses its drain voltage.
+     - serious
+     - Open: the flag current into VSNS of the current limit (mudsense architecture, Section 15) is not built yet.
+     - none yet
+   * - R5-5
+     - Removing a short overshoots: the error amplifier sits at its low rail during the short, and on release 12 to 47 mA beyond the clamp's 13 mA charge 100 pF at 0.12 to 0.47 V/ns.
+     - serious
+     - Open: the limit's pull of REFSS down to VFB (mudsense architecture, Section 15) is not built yet. The clamp loop is measured at 13 mA pushed, the current it sinks then (R5-2).
+     - none yet
+   * - R5-6
+     - Shutdown current is about four times the budget: ldo_start's VIN divider draws 3.6 to 4.2 uA at 3.6 V and ldo_ss's string across VREF 2.1 to 2.5 uA.
+     - serious
+     - Open: the enable ldo_en (mudsense architecture, Section 15) is not built yet.
+     - none yet
+   * - R5-7
+     - With EN low the mux drivers lose VOUT and ATEST floats; with EN high again, RSTN high and CLK stopped, the controller's flops wake at random and nothing clears a closed sense switch without a clock edge.
+     - serious
+     - Open: the enable's ATEST clamp on the VIN side and the controller's power-good reset (mudsense architecture, Section 15) are not built yet.
+     - none yet
+   * - R5-8
+     - Drawing more blocks would undo the time budget: the extracted core already brought 298 transistors and 246 capacitors to every testbench, and the pass array and the error amplifier would add about 700 devices to each Newton iteration.
+     - serious
+     - @R5-8-FIX@
+     - the datasheet's table of simulation time from the signoff runs (``tools/sim_time.py``); the CI wall time printed by ``.ci/run``
+   * - R5-9
+     - A current sink above the limit has no operating point with VOUT between 0 and 1.7 V, so VOUT goes below 0 V until junctions carry the difference.
+     - minor
+     - Open: the limit loop's testbench with resistive holds (mudsense architecture, Section 15) is not built yet.
+     - none yet
+   * - R5-10
+     - The sheet corner does not cancel in a VREF/R threshold: the bias spans 8.7 to 11.6 uA over the five corners.
+     - minor
+     - Open: the limit's nominal near 38 mA and its mismatch runs at ss_hot and ff_cold (mudsense architecture, Section 15) are not built yet.
+     - none yet
+   * - R5-11
+     - A full pass unit as limit replica takes 1/501 of the output current, 0.2 % FS at full load, and a resistor in its source moves its Vgs.
+     - minor
+     - Open: the limit replica (mudsense architecture, Section 15) is not built yet.
+     - none yet
+   * - R5-12
+     - An EN tolerant only up to VIN fails when EN is up before VIN, and a receiver at 1.2 V may draw crowbar current.
+     - minor
+     - Open: the enable receiver (mudsense architecture, Section 15) is not built yet.
+     - none yet
+   * - R5-13
+     - Moving the replica out of sense_core would take it out of the drawn core that the locked row core_sense and its LVS cover.
+     - minor
+     - Open: the pass array as a sub-cell of the core's layout (mudsense architecture, Section 16) is not drawn yet. The replica stays in sense_core.
+     - LVS and row core_sense of the signoff run ``sense_core``, as today
+   * - R5-14
+     - From 0.2 to 20 mA with 1 us edges VOUT fell 202 mV at tt and 267 mV at ss, 2.4 V, 85 C, against 158 mV from 2 mA, because the pass device starts in weak inversion. With 100 ns edges VOUT collapses.
+     - minor
+     - @R5-14-FIX@
+     - row step_from_idle of the project at the five corners; ``make crossings`` with the step testbench

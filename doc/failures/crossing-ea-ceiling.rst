@@ -28,3 +28,23 @@ Figures: ``make crossings`` and ``signoff sim crossings/crossings.toml
 headroom --corner fs_hot_3v6`` on the schematic (transistor level), before
 the sense core was drawn. The rerun of ``make crossings`` with the sense core
 simulated from its extracted layout reads -67.59 mV on the same device.
+
+Fix: the follower was made four times as wide at the native device's least
+length (16 units of 10/0.9 um in place of 4 of 10/1), which takes about
+110 mV off its Vgs at the top of the PG range, and the headroom that this
+frees at the bottom of EAO's range went to the amplifier's NMOS mirror. The
+mirror's current is the small difference of the folding and input currents,
+so its long narrow devices sat in strong inversion and one mismatch sample
+at ff_hot kept only 1.19 mV. XMM1 and XMM2 are now twice as wide (4 units of
+15/6 um) and RN sets their Vds to 0.45 V in place of 0.35 V. The Miller
+capacitor, the input pair and the bias currents are unchanged, so the
+crossover stays at 0.51 to 0.99 MHz.
+
+With the fix, the least margin reads 45.7 mV at fs_hot_3v6 and 41.6 mV at
+the worst crossing (ss_cold_rc_low), 47.8 to 62.1 mV at the five corners,
+and 55.5 mV in the worst of 30 mismatch samples at ff_hot. VOUT moves 0.077 % at most from 2.4
+to 3.6 V at the crossings, against 1.14 % before (``signoff sim`` of the
+headroom and linereg testbenches at the five corners and the 18 crossings,
+schematic with the sense core extracted, before the sign-off run). The case
+is out of signoff/pending, and the rows headroom, headroom_mismatch and
+line_regulation hold it.
