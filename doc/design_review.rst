@@ -209,7 +209,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-1
      - At fs, 3.6 V, 85 C and 0.2 mA the error amplifier's output cascode XMC2 left saturation by 67.6 mV, and VOUT read 1.8012 V at 2.4 V but 1.8217 V at 3.6 V, against under 2 mV of line change at the five corners.
      - serious
-     - @R5-1-FIX@
+     - The buffer's native follower XMN3 is four times as wide at the least length (16 units of 10/0.9 um), which takes about 110 mV off its body-effected Vgs at the top of the PG range, and the room freed at the bottom of EAO's range goes to the amplifier's NMOS mirror: XMM1 and XMM2 twice as wide, with 0.45 V of Vds set by RN. The least margin at fs, 3.6 V, 85 C reads 45.7 mV and the worst in 30 samples at ff_hot 55.5 mV, against -67.6 and 1.19 mV before (``signoff sim`` runs before the sign-off, schematic with the sense core extracted; failure note "Error amplifier ceiling at fs, 3.6 V and 85 C"). The sign-off figures are in the results table.
      - rows headroom (25 mV at the five corners), headroom_mismatch (10 mV in 30 samples at ss_cold and ff_hot) and line_regulation (0.2 % at the five corners) of the project; ``make crossings`` with the headroom and linereg testbenches at the 18 crossings (Crossings record)
    * - R5-2
      - With 0.26 mA pushed into VOUT the clamp loop kept 31 to 38 degrees at the five corners; its closed-loop output impedance peaked at 1.89 times the 100 pF line at ss, 2.4 V, 85 C.
@@ -244,7 +244,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-8
      - Drawing more blocks would undo the time budget: the extracted core already brought 298 transistors and 246 capacitors to every testbench, and the pass array and the error amplifier would add about 700 devices to each Newton iteration.
      - serious
-     - @R5-8-FIX@
+     - A budget of 240 CPU minutes of simulation and 30 minutes for any run. The whole-circuit testbenches simulate the sense core from its extraction with its parallel fingers merged (``make core-netlist``: 42 transistors in place of 279), about 45 % cheaper an iteration; the core's own configuration keeps Magic's unmerged extraction. Every operating point still needs gmin stepping, because the high-gain loops converge only from close to their solution; no nodeset held over the corners (failure note "Operating points that always need gmin stepping"). The datasheet's verification summary gives each testbench's summed time from the signoff runs.
      - the datasheet's table of simulation time from the signoff runs (``tools/sim_time.py``); the CI wall time printed by ``.ci/run``
    * - R5-9
      - A current sink above the limit has no operating point with VOUT between 0 and 1.7 V, so VOUT goes below 0 V until junctions carry the difference.
@@ -274,5 +274,5 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-14
      - From 0.2 to 20 mA with 1 us edges VOUT fell 202 mV at tt and 267 mV at ss, 2.4 V, 85 C, against 158 mV from 2 mA, because the pass device starts in weak inversion. With 100 ns edges VOUT collapses.
      - minor
-     - @R5-14-FIX@
+     - None needed in the circuit: the wider follower of R5-1 brought the step from 0.2 mA to 246 mV at ss_hot (``signoff sim`` of the step testbench before the sign-off). The step testbench runs the 0.2 to 20 mA step after the 2 to 20 mA one, and the datasheet's operating conditions ask for load edges of 1 us or more: a hand rerun of the step deck with 100 ns edges pulled VOUT to -0.84 V at tt and -0.86 V at ss_hot into the ideal load.
      - row step_from_idle of the project at the five corners; ``make crossings`` with the step testbench
