@@ -35,7 +35,7 @@ IPROBE 0            xdut.xcl.gate dc 0 ac 0
 
 .control
 set num_threads=1
-save vout xdut.xcl.gate xdut.xcl.shg VPROBE#branch @m.xdut.xcl.xmsh.msky130_fd_pr__nfet_g5v0d10v5[id]
+save vout xdut.xcl.gate xdut.xcl.shg VPROBE#branch @m.xdut.xcl.xmsh.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xpass.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 * open the gate link so that the probe alone joins the two nodes
 alter @r.xdut.xcl.xrg.rbody[resistance] = 1e15
@@ -43,6 +43,7 @@ alter @r.xdut.xcl.xrg.rbody[resistance] = 1e15
 * operating point
 op
 let ishunt = @m.xdut.xcl.xmsh.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ipass  = @m.xdut.xpass.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
 let vclamp = v(vout)
 let pushed = @ipush[dc]
 let shunt  = ishunt*1e3
@@ -66,14 +67,42 @@ let tdb   = db(tloop)
 let tph   = cph(tloop)*180/pi
 wrdata clamp_gain.txt tdb tph
 
-* Crossover first. At light shunt currents the loop cut at the shunt gate
-* holds a positive loop of its own (GATE through the Miller capacitors to
-* VOUT and back through the pair), which lifts the phase by a full turn
-* below crossover, so a positive phase there is taken one turn lower.
+* The gate must take no current at low frequency, else the link was not
+* opened. A conducting shunt must carry the pushed current less the load and
+* the circuit's own draw from VOUT, else the pass device still conducts. An
+* idle shunt is a valid case too, as long as the pass device supplies VOUT
+* and the regulation loop holds it within 1.5 % of 1.8 V.
+let igate = abs(ac1.i(VPROBE)[0])
+let opok  = 0
+if igate < 1n
+  let opok = 1
+end
+let conducting = 0
+if op1.ishunt > op1.pushed - 0.25m & op1.ishunt > 10u
+  let conducting = 1
+end
+let idle = 0
+if op1.ishunt < 10u & op1.ipass > 10u & abs(op1.vclamp - 1.8) < 27m
+  let idle = 1
+end
+let valid = 0
+if opok > 0 & (conducting > 0 | idle > 0)
+  let valid = 1
+end
+let tpeak = vecmax(tdb)
+echo "peak_gain_db = $&tpeak"
+
+* Crossover first, measured only where the gain reaches 0 dB. At light shunt
+* currents the loop cut at the shunt gate holds a positive loop of its own
+* (GATE through the Miller capacitors to VOUT and back through the pair),
+* which lifts the phase by a full turn below crossover, so a positive phase
+* there is taken one turn lower.
 let fugf  = 0
 let phugf = 0
-meas ac fugf  when tdb=0 fall=1
-meas ac phugf find tph when tdb=0 fall=1
+if tpeak > 0
+  meas ac fugf  when tdb=0 fall=1
+  meas ac phugf find tph when tdb=0 fall=1
+end
 if phugf > 0
   let tph   = tph - 360
   let phugf = phugf - 360
@@ -85,14 +114,6 @@ let t180 = 0
 meas ac f180 when tph=-180 fall=1
 meas ac t180 find tdb when tph=-180 fall=1
 
-* The gate must take no current at low frequency, else the link was not
-* opened. The shunt must carry the pushed current less the load and the
-* circuit's own draw from VOUT, else the pass device still conducts.
-let igate  = abs(ac1.i(VPROBE)[0])
-let valid  = 0
-if igate < 1n & op1.ishunt > op1.pushed - 0.25m & op1.ishunt > 10u
-  let valid = 1
-end
 let pm     = -999
 let ugf    = -1
 let gm     = -999
@@ -103,6 +124,12 @@ if valid > 0 & fugf > 0
 end
 if valid > 0 & f180 > fugf
   let gm = -t180
+end
+
+* An idle shunt whose loop gain stays below 0 dB at every frequency closes
+* no loop that can oscillate, so its margin is reported as 180 degrees.
+if valid > 0 & idle > 0 & tpeak < 0
+  let pm = 180
 end
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf"

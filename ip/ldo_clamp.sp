@@ -40,13 +40,15 @@ XMPO  CS   D1    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=2.9 as=2
 XMPC  GATE PC    CS   VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ cascode, holds the ratio over the gate swing
 
 * gate floor
-* XMFL holds GATE at 0.3 to 0.42 V while the clamp is idle, 0.3 V or more
-* below the shunt's threshold, so that the shunt starts sooner on a release.
-* It supplies what XMK draws beyond the mirror's current and turns off once
-* the pair lifts GATE. The level is the drop on XRF, set by IB like XROFF.
-XMPF  FLR  PD    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ 5 uA, one unit against the two of XMPB
-XRF   FLR  FLD   VSS  sky130_fd_pr__res_high_po w=0.35 l=90 mult=1 m=1 $ 91 kOhm, 0.45 V at 5 uA
-XMFD  FLD  FLD   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ diode, matched to XMFL
+* XMFL holds GATE at the gate voltage of XMFR, a copy of the shunt at 2 uA,
+* less the follower's own step, so that the idle shunt carries 1 to 6 uA at
+* every corner. A floor from a fixed drop has to suit ff_hot and then sits
+* 0.45 V below the threshold at ss_hot, which delays the shunt on a release.
+* The follower supplies what XMK draws beyond the mirror's current and turns
+* off once the pair lifts GATE.
+XMPF  FLR  PD    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 $ 2 uA, 0.4 of a unit of XMPB
+XMFD  FLR  FLR   FLD  VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ diode, matched to XMFL and on the same body bias
+XMFR  FLD  FLD   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 mult=1 m=1 $ copy of XMSH, tracks its threshold
 XMFL  VIN  FLR   GATE VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ follower, off once the pair drives GATE
 
 * shunt
@@ -54,10 +56,16 @@ XRG   GATE SHG   VSS  sky130_fd_pr__res_high_po w=5.73 l=1 mult=1 m=1 $ gate lin
 XMSH  VOUT SHG   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 mult=1 m=1 $ 13 mA at ss_hot with VOUT at 1.89 V, light gate
 
 * Miller compensation
-* XRZ sets the gain from VOUT to GATE above the zero, and with the shunt's
-* gate capacitance a pole, so it is kept low enough that the loop crosses
-* over below 52 MHz at 13 mA. XCC then puts the zero low enough for 0.3 mA.
-XRZ   GATE CZ    VSS  sky130_fd_pr__res_high_po w=0.35 l=7 mult=1 m=1 $ 8 kOhm
-XCC   VOUT CZ    sky130_fd_pr__cap_mim_m3_1 w=29 l=29 mult=1 m=1 $ 1.7 pF
+* Above the zero of XCC the gain from VOUT to GATE is 1 + Gm x XRZ, and the
+* loop crosses over near that gain times gm/100 pF of the shunt, whose gm
+* grows 20 times from 50 uA to 13 mA. XRZ gives a gain near 3.4 for the
+* light currents, where the crossover needs it to stand clear of the zero.
+* XMZ turns on once GATE passes its threshold, which the shunt gate reaches
+* at a few mA, and cuts the gain towards 1.5 so that the crossover at 13 mA
+* stays below 45 MHz. The well of XMZ sits on CZ to keep its capacitance off
+* GATE.
+XRZ   GATE CZ    VSS  sky130_fd_pr__res_high_po w=0.35 l=15 mult=1 m=1 $ 16 kOhm
+XMZ   GATE VSS   CZ   CZ  sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ 2.5 kOhm at 13 mA, off at light currents
+XCC   VOUT CZ    sky130_fd_pr__cap_mim_m3_1 w=36 l=36 mult=1 m=1 $ 2.6 pF, keeps the zero below crossover at 50 uA
 
 .ends ldo_clamp
