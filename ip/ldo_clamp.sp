@@ -61,11 +61,13 @@ XMSH  VOUT SHG   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=1 ad=29 as
 * grows 20 times from 50 uA to 13 mA. XRZ gives a gain near 3.4 for the
 * light currents, where the crossover needs it to stand clear of the zero.
 * XMZ turns on once GATE passes its threshold, which the shunt gate reaches
-* at a few mA, and cuts the gain towards 1.5 so that the crossover at 13 mA
-* stays below 45 MHz. The well of XMZ sits on CZ to keep its capacitance off
-* GATE.
+* at a few mA, and cuts the gain towards 1 so that the crossover at 5 and
+* 13 mA stays below 45 MHz. Its threshold does not track the shunt's, so it
+* is sized for sf_cold, where the shunt gate is lowest at 5 mA, against
+* ss_hot, where GATE is highest at 50 uA. The well of XMZ sits on CZ to keep
+* its capacitance off GATE.
 XRZ   GATE CZ    VSS  sky130_fd_pr__res_high_po w=0.35 l=15 mult=1 m=1 $ 16 kOhm
-XMZ   GATE VSS   CZ   CZ  sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1 $ 2.5 kOhm at 13 mA, off at light currents
-XCC   VOUT CZ    sky130_fd_pr__cap_mim_m3_1 w=36 l=36 mult=1 m=1 $ 2.6 pF, keeps the zero below crossover at 50 uA
+XMZ   GATE VSS   CZ   CZ  sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1 $ 12 kOhm at 5 mA at sf_cold, off at 50 uA at ss_hot
+XCC   VOUT CZ    sky130_fd_pr__cap_mim_m3_1 w=37 l=37 mult=1 m=1 $ 2.7 pF, keeps the zero below crossover at 50 uA
 
 .ends ldo_clamp
