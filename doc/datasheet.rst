@@ -888,16 +888,8 @@ are not part of the sign-off.
 
 - VIN edges of 1 us overshoot VOUT by up to the figure of Section 4.2, so
   VIN must slew at 0.12 V/us or less.
-- The clamp loop keeps 45 degrees from 0.5 to 13 mA pushed into VOUT (row
-  clamp_phase_margin). With only 0.26 mA pushed, the shunt sinks 51 to
-  82 uA and the margin reads 31 to 38 degrees at the five corners
-  (``signoff sim`` of the clamp testbench, schematic with the sense core
-  extracted).
-- At 2.4 V and 85 C with slow NMOS and 13 mA pushed into VOUT, the clamp
-  holds VOUT at 1.888 V (ss_hot) and 1.914 V (fs at 2.4 V), with 23 to
-  28 dB of loop gain left (same runs).
-- At fs, 3.6 V, 85 C and 0.2 mA, the error amplifier's output cascode
-  leaves saturation (Crossings record, section 1).
 - A trim taken at 27 C does not hold over temperature (Section 7).
-- The idle shunt leaked up to 1.9 uA at ff_hot when the clamp was designed;
-  this was not checked again.
+- The idle shunt conducts a little, since its gate floor tracks the
+  shunt's threshold so that the shunt starts sooner on a release. The floor
+  is designed for 1 to 6 uA over the corners, which the sense reads as load,
+  0.03 % FS at most. The idle current was not measured on its own.
