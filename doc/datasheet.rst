@@ -186,40 +186,40 @@ the peak loop gain printed.
    * - sense_typical
      - <= 2
      - % FS
-     - 0.07129
-     - 0.07129 (tt)
+     - 0.08695
+     - 0.08695 (tt)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_untrimmed
      - <= 2
      - % FS
-     - 0.07129
-     - 0.09098 (ff_cold)
+     - 0.08695
+     - 0.1076 (ff_cold)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_mismatch
      - <= 4
      - % FS
-     - 0.05885 to 2.404 over 30 samples
-     - 2.404 (tt sample 10)
+     - 0.08068 to 2.92 over 30 samples
+     - 2.92 (tt sample 17)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_trimmed
      - <= 1
      - % FS
-     - 0.01668
-     - 0.01668 (tt)
+     - 0.01678
+     - 0.01678 (tt)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - test_mode
      - <= 0.5
      - % FS
-     - 0.00034
-     - 0.0019 (ss_hot)
+     - 0.0003
+     - 0.00198 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -234,64 +234,64 @@ the peak loop gain printed.
    * - vout
      - <= 3
      - %
-     - 0.08017 (vdd=2.4), 0.05964 (vdd=3.3), 0.05497 (vdd=3.6)
-     - 0.1449 (ff_hot vdd=3.6)
+     - 0.09407 (vdd=2.4), 0.07825 (vdd=3.3), 0.07365 (vdd=3.6)
+     - 0.1044 (ss_cold vdd=2.4)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - undershoot
      - <= 300
      - mV
-     - 114.6
-     - 158.3 (ss_hot)
+     - 116.3
+     - 160.3 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - settling
      - <= 5
      - us
-     - 1.468
-     - 1.857 (ss_hot)
+     - 1.483
+     - 1.877 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - phase_margin
      - >= 45
      - deg
-     - 78.49 (iload=0.2m), 87.64 (iload=20m)
-     - 75.88 (ff_hot iload=0.2m)
+     - 79.2 (iload=0.2m), 87.44 (iload=20m)
+     - 77.09 (ff_hot iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - startup_time
      - <= 50
      - us
-     - 18.83 (iload=0.2m), 18.94 (iload=20m)
-     - 24.69 (ss_hot iload=20m)
+     - 18.87 (iload=0.2m), 18.96 (iload=20m)
+     - 24.72 (ss_hot iload=20m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - startup_overshoot
      - <= 5
      - %
-     - 0.03683 (iload=0.2m), 0 (iload=20m)
-     - 0.1449 (ff_hot iload=0.2m)
+     - 0.004222 (iload=0.2m), 0 (iload=20m)
+     - 0.047 (ff_hot iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - iq
      - <= 500
      - uA
-     - 369.9
-     - 369.9 (tt)
+     - 368.8
+     - 368.8 (tt)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - model_agreement
      - <= 0.5
      - % FS
-     - 0.0005486
-     - 0.001339 (ss_cold)
+     - 0.0007216
+     - 0.001299 (ss_cold)
      - mudsense
      - model, fitted to schematic with sense_core extracted
      - met on the schematic
@@ -306,8 +306,8 @@ the peak loop gain printed.
    * - temperature_trim (stretch)
      - <= 0.5
      - % FS
-     - 3.113
-     - 3.124 (ss_cold)
+     - 3.114
+     - 3.126 (ss_cold)
      - mudsense
      - model, fitted to schematic with sense_core extracted
      - missed on the schematic (stretch)
@@ -346,16 +346,16 @@ the peak loop gain printed.
    * - release_overshoot
      - <= 5
      - %
-     - 3.601
-     - 4.596 (ss_hot)
+     - 3.513
+     - 4.766 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - headroom
-     - >= 0
+     - >= 25
      - mV
-     - not run
-     - 23.37 (ff_hot)
+     - 58.02
+     - 47.85 (ss_cold)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -370,16 +370,16 @@ the peak loop gain printed.
    * - vout_mismatch
      - <= 1.5
      - %
-     - 0.04833 to 0.7162 over 30 samples at 3 points each
-     - 0.7162 (tt vdd=3.6 sample 9)
+     - 0.04218 to 0.6754 over 30 samples at 3 points each
+     - 0.6754 (tt vdd=3.6 sample 9)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - iq_mismatch
      - <= 500
      - uA
-     - 345 to 387 over 30 samples
-     - 387 (tt sample 25)
+     - 344 to 386.7 over 30 samples
+     - 386.7 (tt sample 25)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -387,119 +387,135 @@ the peak loop gain printed.
      - <= 4
      - % FS
      - not run
-     - 2.789 (ss_cold sample 10)
+     - 3.34 (ss_cold sample 17)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - headroom_mismatch
-     - >= 0
+     - >= 10
      - mV
      - not run
-     - 1.185 (ff_hot sample 16)
+     - 21.66 (ss_cold sample 23)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_overlap
      - <= 0.3
      - V
-     - 0.04419
-     - 0.04618 (ff_hot)
+     - 0.04414
+     - 0.04629 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_break
      - <= 0.1
      - cycles
-     - 0.00073
-     - 0.00087 (ff_hot)
+     - 0.00074
+     - 0.00088 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_ground
      - <= 2.5
      - mV
-     - 0.0001173
-     - 0.000212 (ff_hot)
+     - 0.000128
+     - 0.0001424 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_reset
      - <= 0.3
      - V
-     - 1.085e-05
-     - 1.468e-05 (ff_hot)
+     - 1.084e-05
+     - 1.424e-05 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - psrr
      - >= 40
      - dB
-     - 53.34
-     - 46.07 (ff_hot)
+     - 53.72
+     - 50.81 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - clamp_phase_margin
      - >= 45
      - deg
-     - 53.8 (push=0.5m), 56.23 (push=5m), 55.27 (push=13m)
-     - 51.28 (ff_hot push=0.5m)
+     - 180 (push=0.1m), 55.4 (push=0.26m), 58.54 (push=0.5m), 68.53 (push=5m), 70.88 (push=13m)
+     - 51.62 (ff_hot push=0.26m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - startup_fast
      - <= 5
      - %
-     - 0.03683 (iload=0.2m), 0 (iload=20m)
-     - 0.1449 (ff_hot iload=0.2m)
+     - 0.004222 (iload=0.2m), 0 (iload=20m)
+     - 0.047 (ff_hot iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - startup_fast_time
      - <= 50
      - us
-     - 13.52 (iload=0.2m), 13.6 (iload=20m)
-     - 16.95 (ss_hot iload=20m)
+     - 13.55 (iload=0.2m), 13.62 (iload=20m)
+     - 16.98 (ss_hot iload=20m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - startup_late_vref
      - <= 5
      - %
-     - 0.03683 (iload=0.2m), 0 (iload=20m)
-     - 0.1449 (ff_hot iload=0.2m)
+     - 0.004222 (iload=0.2m), 0 (iload=20m)
+     - 0.047 (ff_hot iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - startup_late_vref_time
      - <= 50
      - us
-     - 13.53 (iload=0.2m), 13.61 (iload=20m)
-     - 16.71 (ss_hot iload=20m)
+     - 13.56 (iload=0.2m), 13.63 (iload=20m)
+     - 16.73 (ss_hot iload=20m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_startup
      - <= 50
      - us
-     - 37.19 (iload=0.2m), 19.27 (iload=20m)
-     - 43.54 (ss_hot iload=0.2m)
+     - 36.89 (iload=0.2m), 19.26 (iload=20m)
+     - 43.26 (ss_hot iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - line_transient
      - <= 3
      - %
-     - 2.131 (iload=0.2m), 2.269 (iload=20m)
-     - 2.93 (ss_hot iload=20m)
+     - 2.145 (iload=0.2m), 2.288 (iload=20m)
+     - 2.953 (ss_hot iload=20m)
+     - mudsense
+     - schematic with sense_core extracted
+     - met on the schematic
+   * - line_regulation
+     - <= 0.2
+     - %
+     - 0.03594
+     - 0.04701 (ff_hot)
+     - mudsense
+     - schematic with sense_core extracted
+     - met on the schematic
+   * - step_from_idle
+     - <= 300
+     - mV
+     - 188.3
+     - 244.7 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - model_agreement_mismatch
      - <= 0.5
      - % FS
-     - 0.0004267 to 0.07225 over 30 samples
-     - 0.07225 (tt sample 10)
+     - 6.342e-05 to 0.07626 over 30 samples
+     - 0.07626 (tt sample 17)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -537,78 +553,78 @@ testbench runs two loads, the tt column gives both.
      - Testbench
    * - VSNS settling to 1 % FS after a 2 to 20 mA step with 1 us edges
      - us
-     - 1.618
-     - 1.455 to 2.827
+     - 1.619
+     - 1.456 to 2.827
      - step
    * - VSNS settling to 1 % FS after a 20 to 0.2 mA release with 1 us edges
      - us
-     - 6.549
-     - 4.45 to 8.823
+     - 6.588
+     - 4.506 to 8.843
      - release
    * - PSRR, VIN to VOUT, at 1 kHz and 0.2 mA
      - dB
-     - 53.34
-     - 46.07 to 54.73
+     - 53.72
+     - 51.54 to 55.74
      - psrr
    * - PSRR, VIN to VOUT, at 1 kHz and 20 mA
      - dB
-     - 53.89
-     - 50.71 to 56.36
+     - 53.91
+     - 50.81 to 56.42
      - psrr
    * - PSRR, VIN to VOUT, at 1 MHz and 0.2 mA
      - dB
-     - -0.6589
-     - -1.719 to 0.8916
+     - -0.4278
+     - -1.471 to 1.042
      - psrr
    * - PSRR, VIN to VOUT, at 1 MHz and 20 mA
      - dB
-     - 0.3179
-     - -0.7914 to 1.65
+     - 0.2937
+     - -0.7795 to 1.621
      - psrr
    * - VOUT peak on VIN steps of 2.4 to 3.6 V with 1 us edges, 0.2 and 20 mA
      - %
-     - 6.755, 14.17
-     - 5.948 to 17.17
+     - 7.57, 13.66
+     - 6.436 to 16.26
      - line
    * - VOUT undershoot on the VIN step back with 1 us edges, 0.2 and 20 mA
      - mV
-     - 334.4, 339.6
-     - 256.2 to 427.3
+     - 336.7, 341
+     - 257.5 to 429.7
      - line
    * - regulation loop crossover, 0.2 and 20 mA
      - MHz
-     - 0.7304, 0.7322
-     - 0.5088 to 0.9926
+     - 0.6995, 0.7265
+     - 0.5045 to 0.9859
      - loop
    * - VSNS noise, 100 Hz to 1 MHz, at 0.2 mA, an estimate from .noise
      - uV rms
-     - 20.55
-     - 18.05 to 22.98
+     - 20.61
+     - 18.12 to 23.03
      - model
    * - VSNS noise, 100 Hz to 1 MHz, at 20 mA, an estimate from .noise
      - uV rms
      - 81.54
-     - 68.05 to 93.53
+     - 68.06 to 93.53
      - model
    * - VSNS temperature coefficient at 20 mA, -40 to 85 C
      - ppm/K
-     - 459.5
-     - 459 to 463.2
+     - 459.8
+     - 459 to 463.5
      - model
    * - model gain error g, fitted
      - % FS
-     - 0.0132
+     - 0.01268
      - -16.2 to 16.33
      - model
    * - model offset o, fitted
      - % FS
-     - 0.03999
-     - 0.03057 to 0.04888
+     - 0.05614
+     - 0.03996 to 0.06428
      - model
    * - model bend b, fitted
      - % FS
-     - -0.07416
-     - -0.07416 to 0.04339
+     - -0.07519
+     - -0.07519 to 0.04296
      - model
 .. further: end
 
@@ -806,9 +822,10 @@ with 30 fixed-seed mismatch samples where matching matters, and holds each
 figure to the specification's locked limits and the project's own rows.
 ``sense_core`` judges the drawn core alone: DRC in Magic and in the kit's
 KLayout deck, LVS in Netgen, extraction, and the core testbench at the five
-corners. The runs below were made on a clean clone of the commit before
-this datasheet's last edits, which touch only documents. Figures in
-Sections 4 and 6 come from the same runs.
+corners. The runs below were made on a clean clone of commit e7c7dcc. The
+commits after it change documents, the comment that ``tools/sim_time.py``
+writes above its table, and that script's test. Figures in Sections 4
+and 6 come from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -817,14 +834,14 @@ Sections 4 and 6 come from the same runs.
    * - Run
      - Result
      - Open items
-   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit 85e4d4a, empty HOME
-     - SIGNOFF PASS: 38 of 38 rows met; 3 of 3 faults caught
+   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit e7c7dcc, empty HOME, 8 cores
+     - SIGNOFF PASS: 40 of 40 rows met; 3 of 3 faults caught
      - temperature_trim (stretch, unmet)
    * - ``signoff run signoff/sense_core.toml`` in the same run
      - SIGNOFF PASS: DRC, LVS, extraction, row core_sense, 1 of 1 fault caught
      - none
    * - ``.ci/run``, the same clone
-     - pytest 128 passed; wall time 3436 s, against the 30 minutes aimed at
+     - pytest 148 passed; wall time 960 s, against the 30 minutes aimed at; 102.9 CPU minutes of simulation (table below)
      - none
 
 The sign-off is held to 240 CPU minutes of simulation, so that a machine
@@ -835,6 +852,134 @@ log, in the runs above. It is written by ``tools/sim_time.py`` (``make
 table``).
 
 .. sim-time: begin
+..
+   Generated by tools/sim_time.py from the run folders of the signoff runs;
+   do not edit between the sim-time markers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 12 22 22
+
+   * - Run
+     - Testbench
+     - Runs
+     - Summed CPU minutes
+     - Longest run, minutes
+   * - ``mudsense``
+     - testmux
+     - 5
+     - 26.7
+     - 5.8
+   * - ``mudsense``
+     - reg
+     - 105
+     - 25.0
+     - 0.5
+   * - ``mudsense``
+     - sense
+     - 95
+     - 22.5
+     - 0.6
+   * - ``mudsense``
+     - startup
+     - 10
+     - 8.0
+     - 0.9
+   * - ``mudsense``
+     - line
+     - 10
+     - 4.2
+     - 0.5
+   * - ``mudsense``
+     - clamp
+     - 25
+     - 3.3
+     - 0.2
+   * - ``mudsense``
+     - headroom
+     - 65
+     - 3.2
+     - 0.1
+   * - ``mudsense``
+     - iq
+     - 31
+     - 1.8
+     - 0.1
+   * - ``mudsense``
+     - release
+     - 5
+     - 1.4
+     - 0.3
+   * - ``mudsense``
+     - step
+     - 5
+     - 1.4
+     - 0.3
+   * - ``mudsense``
+     - model_mismatch
+     - 30
+     - 1.0
+     - 0.0
+   * - ``mudsense``
+     - loop
+     - 10
+     - 0.8
+     - 0.1
+   * - ``mudsense``
+     - model, fault cascode_diode_short
+     - 5
+     - 0.7
+     - 0.2
+   * - ``mudsense``
+     - model
+     - 5
+     - 0.7
+     - 0.2
+   * - ``mudsense``
+     - linereg
+     - 5
+     - 0.6
+     - 0.2
+   * - ``mudsense``
+     - psrr
+     - 5
+     - 0.4
+     - 0.1
+   * - ``mudsense``
+     - ccii
+     - 70
+     - 0.4
+     - 0.0
+   * - ``mudsense``
+     - sense, fault pass_short_channel
+     - 1
+     - 0.2
+     - 0.2
+   * - ``mudsense``
+     - logic
+     - 1
+     - 0.1
+     - 0.1
+   * - ``mudsense``
+     - logic, fault test_sync_one_stage
+     - 1
+     - 0.1
+     - 0.1
+   * - ``mudsense``
+     - flow
+     - 1
+     - 0.0
+     - 0.0
+   * - ``sense_core``
+     - core
+     - 5
+     - 0.4
+     - 0.1
+   * - all
+     -
+     - 495
+     - 102.9
+     - 5.8
 .. sim-time: end
 
 Every operating point of the whole circuit needs ngspice's gmin stepping,

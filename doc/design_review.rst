@@ -209,12 +209,12 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-1
      - At fs, 3.6 V, 85 C and 0.2 mA the error amplifier's output cascode XMC2 left saturation by 67.6 mV, and VOUT read 1.8012 V at 2.4 V but 1.8217 V at 3.6 V, against under 2 mV of line change at the five corners.
      - serious
-     - The buffer's native follower XMN3 is four times as wide at the least length (16 units of 10/0.9 um), which takes about 110 mV off its body-effected Vgs at the top of the PG range, and the room freed at the bottom of EAO's range goes to the amplifier's NMOS mirror: XMM1 and XMM2 twice as wide, with 0.45 V of Vds set by RN. The least margin at fs, 3.6 V, 85 C reads 45.7 mV and the worst in 30 samples at ff_hot 55.5 mV, against -67.6 and 1.19 mV before (``signoff sim`` runs before the sign-off, schematic with the sense core extracted; failure note "Error amplifier ceiling at fs, 3.6 V and 85 C"). The sign-off figures are in the results table.
+     - The buffer's native follower XMN3 is four times as wide at the least length (16 units of 10/0.9 um), which takes about 110 mV off its body-effected Vgs at the top of the PG range, and the room freed at the bottom of EAO's range goes to the amplifier's NMOS mirror: XMM1 and XMM2 twice as wide, with 0.45 V of Vds set by RN. The least margin at fs, 3.6 V, 85 C reads 45.7 mV, against -67.6 mV before (``signoff sim`` before the sign-off, schematic with the sense core extracted; failure note "Error amplifier ceiling at fs, 3.6 V and 85 C"). In the signoff run ``mudsense`` of commit e7c7dcc the least margin is 47.9 mV at the five corners (ss_cold), 21.7 mV in 30 samples at ss_cold and 55.6 mV at ff_hot (1.19 mV before), and VOUT moves 0.047 % at most from 2.4 to 3.6 V (ff_hot).
      - rows headroom (25 mV at the five corners), headroom_mismatch (10 mV in 30 samples at ss_cold and ff_hot) and line_regulation (0.2 % at the five corners) of the project; ``make crossings`` with the headroom and linereg testbenches at the 18 crossings (Crossings record)
    * - R5-2
      - With 0.26 mA pushed into VOUT the clamp loop kept 31 to 38 degrees at the five corners; its closed-loop output impedance peaked at 1.89 times the 100 pF line at ss, 2.4 V, 85 C.
      - serious
-     - The zero resistor XRZ is 16 kOhm for gain at light shunt current, a PMOS XMZ bypasses it from a few mA so the crossover at 13 mA stays below 45 MHz, the Miller capacitor is 2.7 pF, and the gate floor follows a copy of the shunt (XMFR), so the idle shunt carries 1.7 to 5.9 uA at every corner and the release stays within 5 %. With 0.1 mA pushed the shunt stays idle and its loop gain stays below 0 dB, which the clamp testbench reports as 180 degrees with the peak gain printed. ``signoff sim`` runs before the sign-off read 52.7 to 83.8 degrees from 0.26 to 13 mA at the five corners and 46.5 degrees or more at the 18 crossings (failure note "Clamp loop at light push").
+     - The zero resistor XRZ is 16 kOhm for gain at light shunt current, a PMOS XMZ bypasses it from a few mA so the crossover at 13 mA stays below 45 MHz, the Miller capacitor is 2.7 pF, and the gate floor follows a copy of the shunt (XMFR), so the idle shunt carries 1.7 to 5.9 uA at every corner and the release stays within 5 %. With 0.1 mA pushed the shunt stays idle and its loop gain stays below 0 dB, which the clamp testbench reports as 180 degrees with the peak gain printed. In the signoff run ``mudsense`` of commit e7c7dcc the margin is 51.6 degrees or more from 0.26 to 13 mA at the five corners (least at ff_hot with 0.26 mA), and with 0.1 mA the loop gain peaks at -17.5 to -29.3 dB (failure note "Clamp loop at light push").
      - row clamp_phase_margin of the project with 0.1, 0.26, 0.5, 5 and 13 mA pushed at the five corners; ``make crossings`` with the clamp testbench
    * - R5-3
      - No current limit: with VOUT held at 0 V through 1 Ohm the pass device carried 219 mA at tt and 342 mA at ff, 3.6 V, -40 C, while the sense read 4.3 and 17.7 mA.
@@ -244,7 +244,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-8
      - Drawing more blocks would undo the time budget: the extracted core already brought 298 transistors and 246 capacitors to every testbench, and the pass array and the error amplifier would add about 700 devices to each Newton iteration.
      - serious
-     - A budget of 240 CPU minutes of simulation and 30 minutes for any run. The whole-circuit testbenches simulate the sense core from its extraction with its parallel fingers merged (``make core-netlist``: 42 transistors in place of 279), about 45 % cheaper an iteration; the core's own configuration keeps Magic's unmerged extraction. Every operating point still needs gmin stepping, because the high-gain loops converge only from close to their solution; no nodeset held over the corners (failure note "Operating points that always need gmin stepping"). The datasheet's verification summary gives each testbench's summed time from the signoff runs.
+     - A budget of 240 CPU minutes of simulation and 30 minutes for any run. The whole-circuit testbenches simulate the sense core from its extraction with its parallel fingers merged (``make core-netlist``: 42 transistors in place of 279), about 45 % cheaper an iteration; the core's own configuration keeps Magic's unmerged extraction. Every operating point still needs gmin stepping, because the high-gain loops converge only from close to their solution; no nodeset held over the corners (failure note "Operating points that always need gmin stepping"). Where no stepping method finds a point, the fallback transient runs 200 us so that it ends past the power-up holds (failure note "Unsettled operating point at ss_hot"). The signoff runs of commit e7c7dcc, with the new rows in, took 102.9 CPU minutes with no run over 5.8 minutes, and ``.ci/run`` took 960 s on 8 cores, against 1589 s before. The datasheet's verification summary gives each testbench's summed time. The merged devices draw their mismatch once for their summed area, so the samples of the fixed seed changed: the worst sense sample reads 2.92 % FS at tt and 3.34 % FS at ss_cold (sample 17), against 2.40 and 2.79 % FS before (limit 4).
      - the datasheet's table of simulation time from the signoff runs (``tools/sim_time.py``); the CI wall time printed by ``.ci/run``
    * - R5-9
      - A current sink above the limit has no operating point with VOUT between 0 and 1.7 V, so VOUT goes below 0 V until junctions carry the difference.
@@ -274,5 +274,5 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-14
      - From 0.2 to 20 mA with 1 us edges VOUT fell 202 mV at tt and 267 mV at ss, 2.4 V, 85 C, against 158 mV from 2 mA, because the pass device starts in weak inversion. With 100 ns edges VOUT collapses.
      - minor
-     - None needed in the circuit: the wider follower of R5-1 brought the step from 0.2 mA to 246 mV at ss_hot (``signoff sim`` of the step testbench before the sign-off). The step testbench runs the 0.2 to 20 mA step after the 2 to 20 mA one, and the datasheet's operating conditions ask for load edges of 1 us or more: a hand rerun of the step deck with 100 ns edges pulled VOUT to -0.84 V at tt and -0.86 V at ss_hot into the ideal load.
+     - None needed in the circuit: with the wider follower of R5-1 the step from 0.2 mA reads 188.3 mV at tt and 244.7 mV at ss_hot in the signoff run ``mudsense`` of commit e7c7dcc. The step testbench runs the 0.2 to 20 mA step after the 2 to 20 mA one, and the datasheet's operating conditions ask for load edges of 1 us or more: a hand rerun of the step deck with 100 ns edges pulled VOUT to -0.84 V at tt and -0.86 V at ss_hot into the ideal load.
      - row step_from_idle of the project at the five corners; ``make crossings`` with the step testbench

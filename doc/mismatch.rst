@@ -14,6 +14,15 @@ run ``mudsense`` on the schematic with the sense core simulated from its
 extracted layout. The extracted core draws its mismatch per extracted
 device, so its samples differ from the schematic's samples of the same seed.
 
+The figures below come from the signoff run of commit 85e4d4a, whose
+testbenches simulated the core from Magic's unmerged extraction. The
+testbenches now merge the core's parallel fingers, and each merged device
+takes one draw of the summed area, so the samples of the same seed differ
+again: in the signoff run of commit e7c7dcc the worst sense sample is
+sample 17, with 2.92 % FS at tt and 3.34 % FS at ss_cold, and the least
+headroom is 21.7 mV in sample 23 at ss_cold. The split by cause below was
+not run again on those samples.
+
 1. Sense error
 ==============
 

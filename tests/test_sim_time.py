@@ -65,10 +65,10 @@ def test_datasheet_without_markers_fails(tmp_path):
 def test_writes_between_markers(tmp_path):
     make_run(tmp_path / "mudsense" / "spec" / "iq" / "tt", "run.sp", "run.log", 90)
     sheet = tmp_path / "datasheet.rst"
-    sheet.write_text(f"before\n{sim_time.BEGIN}\nold\n{sim_time.END}\nafter\n", encoding="utf-8")
+    sheet.write_text(f"before\n{sim_time.BEGIN}\nstale table\n{sim_time.END}\nafter\n", encoding="utf-8")
     assert sim_time.main([str(tmp_path / "mudsense"), "--datasheet", str(sheet)]) == 0
     text = sheet.read_text(encoding="utf-8")
-    assert "old" not in text and "``mudsense``" in text and "1.5" in text and text.endswith("after\n")
+    assert "stale table" not in text and "``mudsense``" in text and "1.5" in text and text.endswith("after\n")
 
 
 def test_fault_reruns_count_apart(tmp_path):
