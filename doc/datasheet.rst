@@ -1042,6 +1042,11 @@ are not part of the sign-off.
 
 - VIN edges of 1 us overshoot VOUT by up to the figure of Section 4.2, so
   VIN must slew at 0.12 V/us or less.
+- At 2.4 V and 85 C with slow NMOS and 13 mA pushed into VOUT, the clamp's
+  shunt gate reaches its top and the clamp holds VOUT at 1.888 V with
+  28.4 dB of loop gain left, against 1.845 to 1.848 V at the other corners
+  (clamp testbench of the signoff run ``mudsense``, which prints VOUT and
+  the loop gain at DC with each margin).
 - A trim taken at 27 C does not hold over temperature (Section 7).
 - The idle shunt conducts a little, since its gate floor tracks the
   shunt's threshold so that the shunt starts sooner on a release. The floor
