@@ -824,7 +824,9 @@ figure to the specification's locked limits and the project's own rows.
 KLayout deck, LVS in Netgen, extraction, and the core testbench at the five
 corners. The runs below were made on a clean clone of commit e7c7dcc. The
 commits after it change documents, the comment that ``tools/sim_time.py``
-writes above its table, and that script's test. Figures in Sections 4
+writes above its table, and a check in ``tools/merge_parallel.py`` that
+refuses a device parameter it would drop, with their tests. The merged
+netlist of the core came out the same with that check. Figures in Sections 4
 and 6 come from the same runs.
 
 .. list-table::

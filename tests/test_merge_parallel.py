@@ -71,6 +71,7 @@ def test_resistors_and_capacitors_pass_through():
     (f"X1 A G B VSS {NFET} ad=1 as=1 pd=1 ps=1 w= l=2", "garbled"),
     (f"X1 A G B VSS {NFET} ad=1 as=1 pd=1 w=10 l=2", "has no ps"),
     (f"X1 A G B VSS {NFET} ad=1 as=1 pd=1 ps=1 w=10 l=2 m=2 mult=1", "differ"),
+    (f"X1 A G B VSS {NFET} ad=1 as=1 pd=1 ps=1 w=10 l=2 nf=2", "does not carry"),
 ])
 def test_garbled_device_fails(line, message):
     with pytest.raises(ValueError, match=message):

@@ -36,6 +36,9 @@ def parse_mos(line):
         if not separator or not value:
             raise ValueError(f"garbled parameter {field!r} in {line!r}")
         parameters[key.lower()] = number(value)
+    unknown = sorted(set(parameters) - {"w", "l", "m", "mult"} - set(JUNCTION))
+    if unknown:
+        raise ValueError(f"{fields[0]} has {', '.join(unknown)}, which the merge does not carry")
     missing = [key for key in ("w", "l") + JUNCTION if key not in parameters]
     if missing:
         raise ValueError(f"{fields[0]} has no {', '.join(missing)}")
