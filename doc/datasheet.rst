@@ -1049,6 +1049,9 @@ are not part of the sign-off.
   28.4 dB of loop gain left, against 1.845 to 1.848 V at the other corners
   (clamp testbench of the signoff run ``mudsense``, which prints VOUT and
   the loop gain at DC with each margin).
+- At fs, 2.4 V and 85 C with 0.26 mA pushed into VOUT, the clamp loop keeps
+  42.9 degrees (Crossings record, section 1), below the 45 degrees that
+  the row clamp_phase_margin holds at the five corners. It is listed open.
 - A trim taken at 27 C does not hold over temperature (Section 7).
 - The idle shunt conducts a little, since its gate floor tracks the
   shunt's threshold so that the shunt starts sooner on a release. The floor

@@ -52,6 +52,10 @@ overshoot at ss_hot 4.72 % against 4.60 % before. XMZ's threshold does not
 track the shunt's, so its width is a compromise between sf, -40 C at 5 mA
 and fs or ss, 85 C at 50 uA, where the tightest margins lie.
 
+With the reworked error amplifier merged in, the crossings run read 42.9
+degrees at fs, 2.4 V, 85 C with 0.26 mA pushed, which stays open (failure
+note "Clamp margin at fs, 2.4 V and 85 C").
+
 Figures: ``signoff sim`` runs of the clamp, release, iq and reg testbenches
 at the five corners and the clamp testbench at the 18 crossings, on the
 schematic with the sense core extracted, before the sign-off run; the
