@@ -1024,12 +1024,12 @@ project, and each must make its row fail.
 
 Outside the sign-off, ``make crossings`` ran each block's shortest testbench
 at the 18 crossings of the corners (skewed processes, both supply ends,
-each process with the other resistor corner): 179 of 180 runs met their
-rows (Crossings record, section 1). The miss is the headroom row at fs,
-3.6 V, 85 C and 0.2 mA, where the error amplifier's output cascode leaves
-saturation by 67.6 mV, and it stays listed as open. The crossings were run
-before the controller and the interlocked gate drivers were added, and were
-not run again with them.
+each process with the other resistor corner) on commit b4416d6, whose
+circuit is that of the runs above: 197 of 198 runs met every row (Crossings
+record, section 1). The headroom row holds 25 mV there too, and VOUT moves
+0.2 % or less from 2.4 to 3.6 V. The miss is the clamp loop at fs, 2.4 V,
+85 C with 0.26 mA pushed, 42.9 degrees against 45, which stays listed as
+open (failure note "Clamp margin at fs, 2.4 V and 85 C").
 
 Not run: the crossings with mismatch, the line testbench with mismatch, the
 controller's layout versus its netlist (LVS) and DRC of its GDS outside the
