@@ -78,9 +78,9 @@ def test_garbled_device_fails(line, message):
         merge_parallel.merge(line + "\n")
 
 
-def test_netlist_without_transistors_fails(tmp_path):
+def test_netlist_without_transistors_fails(tmp_path, monkeypatch):
     source = tmp_path / "empty.spice"
     source.write_text(".subckt cell A\n.ends\n", encoding="utf-8")
+    monkeypatch.setattr(sys, "argv", ["merge_parallel.py", str(source), str(tmp_path / "out.spice")])
     with pytest.raises(SystemExit):
-        sys.argv = ["merge_parallel.py", str(source), str(tmp_path / "out.spice")]
         merge_parallel.main()
