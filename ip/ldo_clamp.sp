@@ -60,14 +60,20 @@ XMSH  VOUT SHG   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=1 ad=29 as
 * loop crosses over near that gain times gm/100 pF of the shunt, whose gm
 * grows 20 times from 50 uA to 13 mA. XRZ gives a gain near 3.4 for the
 * light currents, where the crossover needs it to stand clear of the zero.
-* XMZ turns on once GATE passes its threshold, which the shunt gate reaches
-* at a few mA, and cuts the gain towards 1 so that the crossover at 5 and
-* 13 mA stays below 45 MHz. Its threshold does not track the shunt's, so it
-* is sized for sf_cold, where the shunt gate is lowest at 5 mA, against
-* ss_hot, where GATE is highest at 50 uA. The well of XMZ sits on CZ to keep
+* XMZ cuts the gain towards 1 once the shunt carries more than about 0.1 mA,
+* so that the crossover at 5 and 13 mA stays below 45 MHz. The shunt's own
+* current switches it: XMZS, a 1/100 copy of the shunt, pulls ZG to VSS
+* against the 1 uA of XMZP above 0.1 mA, and below that ZG sits at VIN and
+* holds XMZ off. With its gate on VSS, XMZ turned on at the gate voltage of
+* its own threshold, which does not track the shunt's: with a fast PMOS at
+* 85 C it stood at 25 kOhm beside XRZ with 54 uA in the shunt. XMZ is short
+* and narrow, since its gate charge, which the swing of ZG drives into GATE
+* and CZ, delays the shunt on a release. The well of XMZ sits on CZ to keep
 * its capacitance off GATE.
 XRZ   GATE CZ    VSS  sky130_fd_pr__res_high_po w=0.35 l=15 mult=1 m=1 $ 16 kOhm
-XMZ   GATE VSS   CZ   CZ  sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1 $ 12 kOhm at 5 mA at sf_cold, off at 50 uA at ss_hot
+XMZ   GATE ZG    CZ   CZ  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 $ W/L of 40 as the 40/1 it replaces, a quarter of its gate charge
+XMZP  ZG   PD    VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 $ 1 uA, holds ZG at VIN below the switch point
+XMZS  ZG   SHG   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ 1/100 of the shunt, pulls ZG low above 0.1 mA
 XCC   VOUT CZ    sky130_fd_pr__cap_mim_m3_1 w=37 l=37 mult=1 m=1 $ 2.7 pF, keeps the zero below crossover at 50 uA
 
 .ends ldo_clamp
