@@ -1024,12 +1024,13 @@ project, and each must make its row fail.
 
 Outside the sign-off, ``make crossings`` ran each block's shortest testbench
 at the 18 crossings of the corners (skewed processes, both supply ends,
-each process with the other resistor corner) on commit b4416d6, whose
-circuit is that of the runs above: 197 of 198 runs met every row (Crossings
-record, section 1). The headroom row holds 25 mV there too, and VOUT moves
-0.2 % or less from 2.4 to 3.6 V. The miss is the clamp loop at fs, 2.4 V,
-85 C with 0.26 mA pushed, 42.9 degrees against 45, which stays listed as
-open (failure note "Clamp margin at fs, 2.4 V and 85 C").
+each process with the other resistor corner) on commit 5a0dc26, whose
+circuit is that of the runs above: all 198 runs met every row (Crossings
+record, section 1). There the error amplifier keeps 41.6 mV of headroom or
+more, VOUT moves 0.076 % or less from 2.4 to 3.6 V, the clamp loop keeps
+47.6 degrees or more from 0.1 to 13 mA pushed (least at ss, 2.4 V, 85 C
+with low resistors and 0.26 mA), the release overshoots 4.57 % at most and
+a step from 0.2 mA undershoots 238 mV at most.
 
 Not run: the crossings with mismatch, the line testbench with mismatch, the
 controller's layout versus its netlist (LVS) and DRC of its GDS outside the
@@ -1049,9 +1050,6 @@ are not part of the sign-off.
   28.4 dB of loop gain left, against 1.845 to 1.848 V at the other corners
   (clamp testbench of the signoff run ``mudsense``, which prints VOUT and
   the loop gain at DC with each margin).
-- At fs, 2.4 V and 85 C with 0.26 mA pushed into VOUT, the clamp loop keeps
-  42.9 degrees (Crossings record, section 1), below the 45 degrees that
-  the row clamp_phase_margin holds at the five corners. It is listed open.
 - A trim taken at 27 C does not hold over temperature (Section 7).
 - The idle shunt conducts a little, since its gate floor tracks the
   shunt's threshold so that the shunt starts sooner on a release. The floor

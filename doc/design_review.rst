@@ -214,7 +214,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-2
      - With 0.26 mA pushed into VOUT the clamp loop kept 31 to 38 degrees at the five corners; its closed-loop output impedance peaked at 1.89 times the 100 pF line at ss, 2.4 V, 85 C.
      - serious
-     - The zero resistor XRZ is 16 kOhm for gain at light shunt current, a PMOS XMZ bypasses it from a few mA so the crossover at 13 mA stays below 45 MHz, the Miller capacitor is 2.7 pF, and the gate floor follows a copy of the shunt (XMFR), so the idle shunt carries 1.7 to 5.9 uA at every corner and the release stays within 5 %. With 0.1 mA pushed the shunt stays idle and its loop gain stays below 0 dB, which the clamp testbench reports as 180 degrees with the peak gain printed. In the signoff run ``mudsense`` of commit e7c7dcc the margin is 51.6 degrees or more from 0.26 to 13 mA at the five corners (least at ff_hot with 0.26 mA), and with 0.1 mA the loop gain peaks at -17.5 to -29.3 dB (failure note "Clamp loop at light push"). One crossing misses: 42.9 degrees at fs, 2.4 V, 85 C with 0.26 mA pushed, which stays open in signoff/pending (failure note "Clamp margin at fs, 2.4 V and 85 C").
+     - The zero resistor XRZ is 16 kOhm for gain at light shunt current, the Miller capacitor is 2.7 pF, and a PMOS XMZ bypasses XRZ once the shunt carries more than about 0.1 mA, so the crossover at 13 mA stays below 45 MHz. A 1/100 copy of the shunt (XMZS) switches XMZ's gate, since a gate on VSS let XMZ conduct at light current where the PMOS threshold is low against the shunt's (42.9 degrees at fs, 2.4 V, 85 C with 0.26 mA in the crossings run of commit b4416d6; failure note "Clamp margin at fs, 2.4 V and 85 C"). The gate floor follows a copy of the shunt (XMFR), so the idle shunt carries a few uA at every corner and the release stays within 5 %. With 0.1 mA pushed the shunt stays idle and its loop gain stays below 0 dB, which the clamp testbench reports as 180 degrees with the peak gain printed (failure note "Clamp loop at light push"). ``make crossings`` on commit 5a0dc26 reads 47.6 degrees or more from 0.1 to 13 mA at the 18 crossings (least at ss, 2.4 V, 85 C with low resistors and 0.26 mA).
      - row clamp_phase_margin of the project with 0.1, 0.26, 0.5, 5 and 13 mA pushed at the five corners; ``make crossings`` with the clamp testbench
    * - R5-3
      - No current limit: with VOUT held at 0 V through 1 Ohm the pass device carried 219 mA at tt and 342 mA at ff, 3.6 V, -40 C, while the sense read 4.3 and 17.7 mA.

@@ -53,8 +53,9 @@ track the shunt's, so its width is a compromise between sf, -40 C at 5 mA
 and fs or ss, 85 C at 50 uA, where the tightest margins lie.
 
 With the reworked error amplifier merged in, the crossings run read 42.9
-degrees at fs, 2.4 V, 85 C with 0.26 mA pushed, which stays open (failure
-note "Clamp margin at fs, 2.4 V and 85 C").
+degrees at fs, 2.4 V, 85 C with 0.26 mA pushed. XMZ was on there at light
+current, and its gate is now switched by the shunt's current (failure note
+"Clamp margin at fs, 2.4 V and 85 C").
 
 Figures: ``signoff sim`` runs of the clamp, release, iq and reg testbenches
 at the five corners and the clamp testbench at the 18 crossings, on the

@@ -36,9 +36,8 @@ e7c7dcc with an empty HOME on 8 cores, which ended SIGNOFF PASS for both
 `mudsense` and `sense_core` in 960 s of wall time, with 102.9 CPU minutes of
 simulation against the budget of 240. The stretch row temperature_trim is
 measured, missed and listed in `signoff/pending`. Stretch rows gate
-nothing. Outside CI, `make crossings` met every row in 197 of its 198 runs;
-the clamp loop at fs, 2.4 V, 85 C with 0.26 mA pushed read 42.9 degrees
-against 45 and is listed in `signoff/pending` too.
+nothing. Outside CI, `make crossings` on commit 5a0dc26 met every row in all of
+its 198 runs.
 
 <!-- results: begin -->
 Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; written by tools/results_table.py from each run's spec/values.csv and spec/table.md. The Source column gives each row's netlist: the extracted layout, or the schematic with the cells that the row's testbench simulated from their extraction, read from the head of each run's cells.spice. signoff's status of a row of the whole circuit says 'on the schematic' because its other blocks are schematics.
