@@ -202,8 +202,8 @@ the peak loop gain printed.
    * - sense_mismatch
      - <= 4
      - % FS
-     - 0.08068 to 2.92 over 30 samples
-     - 2.92 (tt sample 17)
+     - 0.03977 to 2.013 over 30 samples
+     - 2.013 (tt sample 28)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -218,8 +218,8 @@ the peak loop gain printed.
    * - test_mode
      - <= 0.5
      - % FS
-     - 0.0003
-     - 0.00198 (ss_hot)
+     - 0.00032
+     - 0.00196 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -282,8 +282,8 @@ the peak loop gain printed.
    * - iq
      - <= 500
      - uA
-     - 368.8
-     - 368.8 (tt)
+     - 368.9
+     - 368.9 (tt)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -346,8 +346,8 @@ the peak loop gain printed.
    * - release_overshoot
      - <= 5
      - %
-     - 3.513
-     - 4.766 (ss_hot)
+     - 3.497
+     - 4.853 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -378,7 +378,7 @@ the peak loop gain printed.
    * - iq_mismatch
      - <= 500
      - uA
-     - 344 to 386.7 over 30 samples
+     - 343.6 to 386.7 over 30 samples
      - 386.7 (tt sample 25)
      - mudsense
      - schematic with sense_core extracted
@@ -387,7 +387,7 @@ the peak loop gain printed.
      - <= 4
      - % FS
      - not run
-     - 3.34 (ss_cold sample 17)
+     - 2.285 (ss_cold sample 28)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -395,14 +395,14 @@ the peak loop gain printed.
      - >= 10
      - mV
      - not run
-     - 21.66 (ss_cold sample 23)
+     - 21.94 (ss_cold sample 14)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_overlap
      - <= 0.3
      - V
-     - 0.04414
+     - 0.04426
      - 0.04629 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
@@ -411,23 +411,23 @@ the peak loop gain printed.
      - <= 0.1
      - cycles
      - 0.00074
-     - 0.00088 (ff_hot)
+     - 0.00087 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_ground
      - <= 2.5
      - mV
-     - 0.000128
-     - 0.0001424 (ff_hot)
+     - 0.0001405
+     - 0.0001443 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_reset
      - <= 0.3
      - V
-     - 1.084e-05
-     - 1.424e-05 (ff_hot)
+     - 1.081e-05
+     - 1.428e-05 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -442,8 +442,8 @@ the peak loop gain printed.
    * - clamp_phase_margin
      - >= 45
      - deg
-     - 180 (push=0.1m), 55.4 (push=0.26m), 58.54 (push=0.5m), 68.53 (push=5m), 70.88 (push=13m)
-     - 51.62 (ff_hot push=0.26m)
+     - 180 (push=0.1m), 56.72 (push=0.26m), 63.53 (push=0.5m), 68.82 (push=5m), 71.31 (push=13m)
+     - 54.81 (ss_hot push=0.26m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -482,7 +482,7 @@ the peak loop gain printed.
    * - sense_startup
      - <= 50
      - us
-     - 36.89 (iload=0.2m), 19.26 (iload=20m)
+     - 36.89 (iload=0.2m), 19.27 (iload=20m)
      - 43.26 (ss_hot iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
@@ -514,8 +514,8 @@ the peak loop gain printed.
    * - model_agreement_mismatch
      - <= 0.5
      - % FS
-     - 6.342e-05 to 0.07626 over 30 samples
-     - 0.07626 (tt sample 17)
+     - 0.00164 to 0.06765 over 30 samples
+     - 0.06765 (tt sample 12)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -558,8 +558,8 @@ testbench runs two loads, the tt column gives both.
      - step
    * - VSNS settling to 1 % FS after a 20 to 0.2 mA release with 1 us edges
      - us
-     - 6.588
-     - 4.506 to 8.843
+     - 6.576
+     - 4.495 to 8.835
      - release
    * - PSRR, VIN to VOUT, at 1 kHz and 0.2 mA
      - dB
@@ -573,8 +573,8 @@ testbench runs two loads, the tt column gives both.
      - psrr
    * - PSRR, VIN to VOUT, at 1 MHz and 0.2 mA
      - dB
-     - -0.4278
-     - -1.471 to 1.042
+     - -0.4274
+     - -1.471 to 1.043
      - psrr
    * - PSRR, VIN to VOUT, at 1 MHz and 20 mA
      - dB
@@ -583,8 +583,8 @@ testbench runs two loads, the tt column gives both.
      - psrr
    * - VOUT peak on VIN steps of 2.4 to 3.6 V with 1 us edges, 0.2 and 20 mA
      - %
-     - 7.57, 13.66
-     - 6.436 to 16.26
+     - 7.494, 13.69
+     - 6.376 to 16.3
      - line
    * - VOUT undershoot on the VIN step back with 1 us edges, 0.2 and 20 mA
      - mV
@@ -822,12 +822,12 @@ with 30 fixed-seed mismatch samples where matching matters, and holds each
 figure to the specification's locked limits and the project's own rows.
 ``sense_core`` judges the drawn core alone: DRC in Magic and in the kit's
 KLayout deck, LVS in Netgen, extraction, and the core testbench at the five
-corners. The runs below were made on a clean clone of commit e7c7dcc. The
-commits after it change documents, the comment that ``tools/sim_time.py``
-writes above its table, and a check in ``tools/merge_parallel.py`` that
-refuses a device parameter it would drop, with their tests. The merged
-netlist of the core came out the same with that check. Figures in Sections 4
-and 6 come from the same runs.
+corners. The runs below were made on a clean clone of commit a618495, and
+the commits after it change documents only. Two other simulations shared
+the 8 cores during the run, so its wall time and the times in the table
+below are longer than on an idle machine (960 s and 102.9 CPU minutes for
+commit e7c7dcc, whose circuit differs only in the clamp's switched XMZ). Figures in
+Sections 4 and 6 come from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -836,14 +836,14 @@ and 6 come from the same runs.
    * - Run
      - Result
      - Open items
-   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit e7c7dcc, empty HOME, 8 cores
+   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit a618495, empty HOME, 8 cores
      - SIGNOFF PASS: 40 of 40 rows met; 3 of 3 faults caught
      - temperature_trim (stretch, unmet)
    * - ``signoff run signoff/sense_core.toml`` in the same run
      - SIGNOFF PASS: DRC, LVS, extraction, row core_sense, 1 of 1 fault caught
      - none
    * - ``.ci/run``, the same clone
-     - pytest 148 passed; wall time 960 s, against the 30 minutes aimed at; 102.9 CPU minutes of simulation (table below)
+     - pytest 149 passed; wall time 1530 s, against the 30 minutes aimed at; 175.7 CPU minutes of simulation (table below)
      - none
 
 The sign-off is held to 240 CPU minutes of simulation, so that a machine
@@ -870,83 +870,83 @@ table``).
    * - ``mudsense``
      - testmux
      - 5
-     - 26.7
-     - 5.8
+     - 43.8
+     - 9.4
    * - ``mudsense``
      - reg
      - 105
-     - 25.0
-     - 0.5
+     - 43.5
+     - 0.8
    * - ``mudsense``
      - sense
      - 95
-     - 22.5
-     - 0.6
+     - 36.2
+     - 0.7
    * - ``mudsense``
      - startup
      - 10
-     - 8.0
-     - 0.9
+     - 14.2
+     - 1.7
    * - ``mudsense``
      - line
      - 10
-     - 4.2
-     - 0.5
+     - 9.7
+     - 1.1
    * - ``mudsense``
      - clamp
      - 25
-     - 3.3
-     - 0.2
+     - 6.2
+     - 0.4
    * - ``mudsense``
      - headroom
      - 65
-     - 3.2
-     - 0.1
+     - 5.5
+     - 0.2
    * - ``mudsense``
      - iq
      - 31
-     - 1.8
-     - 0.1
-   * - ``mudsense``
-     - release
-     - 5
-     - 1.4
+     - 4.4
      - 0.3
    * - ``mudsense``
      - step
      - 5
-     - 1.4
-     - 0.3
+     - 2.6
+     - 0.6
+   * - ``mudsense``
+     - release
+     - 5
+     - 2.4
+     - 0.6
    * - ``mudsense``
      - model_mismatch
      - 30
-     - 1.0
-     - 0.0
-   * - ``mudsense``
-     - loop
-     - 10
-     - 0.8
+     - 1.3
      - 0.1
-   * - ``mudsense``
-     - model, fault cascode_diode_short
-     - 5
-     - 0.7
-     - 0.2
-   * - ``mudsense``
-     - model
-     - 5
-     - 0.7
-     - 0.2
    * - ``mudsense``
      - linereg
      - 5
-     - 0.6
+     - 1.0
+     - 0.3
+   * - ``mudsense``
+     - loop
+     - 10
+     - 1.0
+     - 0.1
+   * - ``mudsense``
+     - model
+     - 5
+     - 0.8
+     - 0.3
+   * - ``mudsense``
+     - model, fault cascode_diode_short
+     - 5
+     - 0.8
      - 0.2
    * - ``mudsense``
      - psrr
      - 5
-     - 0.4
-     - 0.1
+     - 0.7
+     - 0.2
    * - ``mudsense``
      - ccii
      - 70
@@ -975,13 +975,13 @@ table``).
    * - ``sense_core``
      - core
      - 5
-     - 0.4
-     - 0.1
+     - 0.6
+     - 0.2
    * - all
      -
      - 495
-     - 102.9
-     - 5.8
+     - 175.7
+     - 9.4
 .. sim-time: end
 
 Every operating point of the whole circuit needs ngspice's gmin stepping,

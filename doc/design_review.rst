@@ -214,7 +214,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-2
      - With 0.26 mA pushed into VOUT the clamp loop kept 31 to 38 degrees at the five corners; its closed-loop output impedance peaked at 1.89 times the 100 pF line at ss, 2.4 V, 85 C.
      - serious
-     - The zero resistor XRZ is 16 kOhm for gain at light shunt current, the Miller capacitor is 2.7 pF, and a PMOS XMZ bypasses XRZ once the shunt carries more than about 0.1 mA, so the crossover at 13 mA stays below 45 MHz. A 1/100 copy of the shunt (XMZS) switches XMZ's gate, since a gate on VSS let XMZ conduct at light current where the PMOS threshold is low against the shunt's (42.9 degrees at fs, 2.4 V, 85 C with 0.26 mA in the crossings run of commit b4416d6; failure note "Clamp margin at fs, 2.4 V and 85 C"). The gate floor follows a copy of the shunt (XMFR), so the idle shunt carries a few uA at every corner and the release stays within 5 %. With 0.1 mA pushed the shunt stays idle and its loop gain stays below 0 dB, which the clamp testbench reports as 180 degrees with the peak gain printed (failure note "Clamp loop at light push"). ``make crossings`` on commit 5a0dc26 reads 47.6 degrees or more from 0.1 to 13 mA at the 18 crossings (least at ss, 2.4 V, 85 C with low resistors and 0.26 mA).
+     - The zero resistor XRZ is 16 kOhm for gain at light shunt current, the Miller capacitor is 2.7 pF, and a PMOS XMZ bypasses XRZ once the shunt carries more than about 0.1 mA, so the crossover at 13 mA stays below 45 MHz. A 1/100 copy of the shunt (XMZS) switches XMZ's gate, since a gate on VSS let XMZ conduct at light current where the PMOS threshold is low against the shunt's (42.9 degrees at fs, 2.4 V, 85 C with 0.26 mA in the crossings run of commit b4416d6; failure note "Clamp margin at fs, 2.4 V and 85 C"). The gate floor follows a copy of the shunt (XMFR), so the idle shunt carries a few uA at every corner and the release stays within 5 %. With 0.1 mA pushed the shunt stays idle and its loop gain stays below 0 dB, which the clamp testbench reports as 180 degrees with the peak gain printed (failure note "Clamp loop at light push"). In the signoff run ``mudsense`` of commit a618495 the margin is 54.8 degrees or more from 0.26 to 13 mA at the five corners (least at ss_hot with 0.26 mA) and the release overshoots 4.85 % at most (ss_hot), and ``make crossings`` on commit 5a0dc26 reads 47.6 degrees or more at the 18 crossings (least at ss, 2.4 V, 85 C with low resistors and 0.26 mA).
      - row clamp_phase_margin of the project with 0.1, 0.26, 0.5, 5 and 13 mA pushed at the five corners; ``make crossings`` with the clamp testbench
    * - R5-3
      - No current limit: with VOUT held at 0 V through 1 Ohm the pass device carried 219 mA at tt and 342 mA at ff, 3.6 V, -40 C, while the sense read 4.3 and 17.7 mA.
@@ -244,7 +244,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-8
      - Drawing more blocks would undo the time budget: the extracted core already brought 298 transistors and 246 capacitors to every testbench, and the pass array and the error amplifier would add about 700 devices to each Newton iteration.
      - serious
-     - A budget of 240 CPU minutes of simulation and 30 minutes for any run. The whole-circuit testbenches simulate the sense core from its extraction with its parallel fingers merged (``make core-netlist``: 42 transistors in place of 279), about 45 % cheaper an iteration; the core's own configuration keeps Magic's unmerged extraction. Every operating point still needs gmin stepping, because the high-gain loops converge only from close to their solution; no nodeset held over the corners (failure note "Operating points that always need gmin stepping"). Where no stepping method finds a point, the fallback transient runs 200 us so that it ends past the power-up holds (failure note "Unsettled operating point at ss_hot"). The signoff runs of commit e7c7dcc, with the new rows in, took 102.9 CPU minutes with no run over 5.8 minutes, and ``.ci/run`` took 960 s on 8 cores, against 1589 s before. The datasheet's verification summary gives each testbench's summed time. The merged devices draw their mismatch once for their summed area, so the samples of the fixed seed changed: the worst sense sample reads 2.92 % FS at tt and 3.34 % FS at ss_cold (sample 17), against 2.40 and 2.79 % FS before (limit 4).
+     - A budget of 240 CPU minutes of simulation and 30 minutes for any run. The whole-circuit testbenches simulate the sense core from its extraction with its parallel fingers merged (``make core-netlist``: 42 transistors in place of 279), about 45 % cheaper an iteration; the core's own configuration keeps Magic's unmerged extraction. Every operating point still needs gmin stepping, because the high-gain loops converge only from close to their solution; no nodeset held over the corners (failure note "Operating points that always need gmin stepping"). Where no stepping method finds a point, the fallback transient runs 200 us so that it ends past the power-up holds (failure note "Unsettled operating point at ss_hot"). The signoff runs of commit e7c7dcc, with the new rows in, took 102.9 CPU minutes with no run over 5.8 minutes, and ``.ci/run`` took 960 s on 8 cores, against 1589 s before. The runs of commit a618495, with two other simulations sharing the machine, took 175.7 CPU minutes with no run over 9.4 minutes, and ``.ci/run`` took 1530 s. The datasheet's verification summary gives each testbench's summed time. The merged devices draw their mismatch once for their summed area, so the samples of the fixed seed changed: the worst sense sample reads 2.92 % FS at tt and 3.34 % FS at ss_cold (sample 17), against 2.40 and 2.79 % FS before (limit 4).
      - the datasheet's table of simulation time from the signoff runs (``tools/sim_time.py``); the CI wall time printed by ``.ci/run``
    * - R5-9
      - A current sink above the limit has no operating point with VOUT between 0 and 1.7 V, so VOUT goes below 0 V until junctions carry the difference.

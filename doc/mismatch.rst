@@ -20,8 +20,11 @@ testbenches now merge the core's parallel fingers, and each merged device
 takes one draw of the summed area, so the samples of the same seed differ
 again: in the signoff run of commit e7c7dcc the worst sense sample is
 sample 17, with 2.92 % FS at tt and 3.34 % FS at ss_cold, and the least
-headroom is 21.7 mV in sample 23 at ss_cold. The split by cause below was
-not run again on those samples.
+headroom is 21.7 mV in sample 23 at ss_cold. Commit 5a0dc26 added two
+devices to the clamp, which moves the draws once more: in the signoff run
+of commit a618495 the worst sense sample is sample 28, with 2.01 % FS at tt
+and 2.29 % FS at ss_cold, and the least headroom is 21.9 mV in sample 14
+at ss_cold. The split by cause below was not run again on those samples.
 
 1. Sense error
 ==============

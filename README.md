@@ -32,9 +32,10 @@ the project's own rows of `signoff/mudsense.toml`, with the figure at the
 typical corner and at the worst corner or sample. A row whose figure
 misses, or whose part is not built yet, stands in `signoff/pending`. The
 figures come from the sign-off runs of `.ci/run` on a clean clone of commit
-e7c7dcc with an empty HOME on 8 cores, which ended SIGNOFF PASS for both
-`mudsense` and `sense_core` in 960 s of wall time, with 102.9 CPU minutes of
-simulation against the budget of 240. The stretch row temperature_trim is
+a618495 with an empty HOME on 8 cores, which ended SIGNOFF PASS for both
+`mudsense` and `sense_core` in 1530 s of wall time, with 175.7 CPU minutes of
+simulation against the budget of 240. Two other simulations shared the
+machine during that run, which lengthened both. The stretch row temperature_trim is
 measured, missed and listed in `signoff/pending`. Stretch rows gate
 nothing. Outside CI, `make crossings` on commit 5a0dc26 met every row in all of
 its 198 runs.
@@ -46,9 +47,9 @@ Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; 
 |---|---|---|---|---|---|---|---|
 | sense_typical | sense.ierr_pct_fs | <= 2 | % FS | 0.08695 | 0.08695 (tt) | schematic with sense_core extracted | met on the schematic |
 | sense_untrimmed | sense.ierr_pct_fs | <= 2 | % FS | 0.08695 | 0.1076 (ff_cold) | schematic with sense_core extracted | met on the schematic |
-| sense_mismatch | sense.ierr_pct_fs | <= 4 | % FS | 0.08068 to 2.92 over 30 samples | 2.92 (tt sample 17) | schematic with sense_core extracted | met on the schematic |
+| sense_mismatch | sense.ierr_pct_fs | <= 4 | % FS | 0.03977 to 2.013 over 30 samples | 2.013 (tt sample 28) | schematic with sense_core extracted | met on the schematic |
 | sense_trimmed | sense.vtrim_err_pct_fs | <= 1 | % FS | 0.01678 | 0.01678 (tt) | schematic with sense_core extracted | met on the schematic |
-| test_mode | testmux.delta_pct_fs | <= 0.5 | % FS | 0.0003 | 0.00198 (ss_hot) | schematic with sense_core extracted | met on the schematic |
+| test_mode | testmux.delta_pct_fs | <= 0.5 | % FS | 0.00032 | 0.00196 (ss_hot) | schematic with sense_core extracted | met on the schematic |
 | sense_stability | ccii.peaking_db | <= 2.3 | dB | 0 (iload=0.2m), 0 (iload=20m) | 0 (tt iload=0.2m) | extracted layout of sense_core | met |
 | vout | reg.vout_err_pct | <= 3 | % | 0.09407 (vdd=2.4), 0.07825 (vdd=3.3), 0.07365 (vdd=3.6) | 0.1044 (ss_cold vdd=2.4) | schematic with sense_core extracted | met on the schematic |
 | undershoot | step.undershoot_mv | <= 300 | mV | 116.3 | 160.3 (ss_hot) | schematic with sense_core extracted | met on the schematic |
@@ -56,7 +57,7 @@ Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; 
 | phase_margin | loop.pm_deg | >= 45 | deg | 79.2 (iload=0.2m), 87.44 (iload=20m) | 77.09 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | startup_time | startup.settle_us | <= 50 | us | 18.87 (iload=0.2m), 18.96 (iload=20m) | 24.72 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
 | startup_overshoot | startup.overshoot_pct | <= 5 | % | 0.004222 (iload=0.2m), 0 (iload=20m) | 0.047 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
-| iq | iq.iq_ua | <= 500 | uA | 368.8 | 368.8 (tt) | schematic with sense_core extracted | met on the schematic |
+| iq | iq.iq_ua | <= 500 | uA | 368.9 | 368.9 (tt) | schematic with sense_core extracted | met on the schematic |
 | model_agreement | model.agree_10ma_pct_fs | <= 0.5 | % FS | 0.0007216 | 0.001299 (ss_cold) | model, fitted to schematic with sense_core extracted | met on the schematic |
 | dynamic_range (stretch) | model.dr_db | >= 70 | dB | 75.75 | 74.56 (ss_hot) | model, fitted to schematic with sense_core extracted | met on the schematic (stretch) |
 | temperature_trim (stretch) | model.temp_err_pct_fs | <= 0.5 | % FS | 3.114 | 3.126 (ss_cold) | model, fitted to schematic with sense_core extracted | missed on the schematic (stretch) |
@@ -64,28 +65,28 @@ Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; 
 | logic_setup | flow.setup_slack_ns | >= 0 | ns | 96.22 | 96.22 (tt) | routed controller | met |
 | logic_hold | flow.hold_slack_ns | >= 0 | ns | 0.2089 | 0.2089 (tt) | routed controller | met |
 | logic_routing | flow.violations | <= 0 |  | 0 | 0 (tt) | routed controller | met |
-| release_overshoot | release.peak_pct | <= 5 | % | 3.513 | 4.766 (ss_hot) | schematic with sense_core extracted | met on the schematic |
+| release_overshoot | release.peak_pct | <= 5 | % | 3.497 | 4.853 (ss_hot) | schematic with sense_core extracted | met on the schematic |
 | headroom | headroom.min_margin_mv | >= 25 | mV | 58.02 | 47.85 (ss_cold) | schematic with sense_core extracted | met on the schematic |
 | sense_stability_mismatch | ccii.peaking_db | <= 2.3 | dB | 0 to 0 over 30 samples at 2 points each | 0 (tt iload=0.2m sample 1) | extracted layout of sense_core | met |
 | vout_mismatch | reg.vout_err_pct | <= 1.5 | % | 0.04218 to 0.6754 over 30 samples at 3 points each | 0.6754 (tt vdd=3.6 sample 9) | schematic with sense_core extracted | met on the schematic |
-| iq_mismatch | iq.iq_ua | <= 500 | uA | 344 to 386.7 over 30 samples | 386.7 (tt sample 25) | schematic with sense_core extracted | met on the schematic |
-| sense_mismatch_corners | sense.ierr_pct_fs | <= 4 | % FS | not run | 3.34 (ss_cold sample 17) | schematic with sense_core extracted | met on the schematic |
-| headroom_mismatch | headroom.min_margin_mv | >= 10 | mV | not run | 21.66 (ss_cold sample 23) | schematic with sense_core extracted | met on the schematic |
-| mux_overlap | testmux.overlap_v | <= 0.3 | V | 0.04414 | 0.04629 (ff_hot) | schematic with sense_core extracted | met on the schematic |
-| mux_break | testmux.break_error_cycles | <= 0.1 | cycles | 0.00074 | 0.00088 (ff_hot) | schematic with sense_core extracted | met on the schematic |
-| mux_ground | testmux.atest_ground_mv | <= 2.5 | mV | 0.000128 | 0.0001424 (ff_hot) | schematic with sense_core extracted | met on the schematic |
-| mux_reset | testmux.reset_drive_v | <= 0.3 | V | 1.084e-05 | 1.424e-05 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| iq_mismatch | iq.iq_ua | <= 500 | uA | 343.6 to 386.7 over 30 samples | 386.7 (tt sample 25) | schematic with sense_core extracted | met on the schematic |
+| sense_mismatch_corners | sense.ierr_pct_fs | <= 4 | % FS | not run | 2.285 (ss_cold sample 28) | schematic with sense_core extracted | met on the schematic |
+| headroom_mismatch | headroom.min_margin_mv | >= 10 | mV | not run | 21.94 (ss_cold sample 14) | schematic with sense_core extracted | met on the schematic |
+| mux_overlap | testmux.overlap_v | <= 0.3 | V | 0.04426 | 0.04629 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| mux_break | testmux.break_error_cycles | <= 0.1 | cycles | 0.00074 | 0.00087 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| mux_ground | testmux.atest_ground_mv | <= 2.5 | mV | 0.0001405 | 0.0001443 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| mux_reset | testmux.reset_drive_v | <= 0.3 | V | 1.081e-05 | 1.428e-05 (ff_hot) | schematic with sense_core extracted | met on the schematic |
 | psrr | psrr.psrr_1khz_db | >= 40 | dB | 53.72 | 50.81 (ss_hot) | schematic with sense_core extracted | met on the schematic |
-| clamp_phase_margin | clamp.pm_deg | >= 45 | deg | 180 (push=0.1m), 55.4 (push=0.26m), 58.54 (push=0.5m), 68.53 (push=5m), 70.88 (push=13m) | 51.62 (ff_hot push=0.26m) | schematic with sense_core extracted | met on the schematic |
+| clamp_phase_margin | clamp.pm_deg | >= 45 | deg | 180 (push=0.1m), 56.72 (push=0.26m), 63.53 (push=0.5m), 68.82 (push=5m), 71.31 (push=13m) | 54.81 (ss_hot push=0.26m) | schematic with sense_core extracted | met on the schematic |
 | startup_fast | startup.fast_overshoot_pct | <= 5 | % | 0.004222 (iload=0.2m), 0 (iload=20m) | 0.047 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | startup_fast_time | startup.fast_settle_us | <= 50 | us | 13.55 (iload=0.2m), 13.62 (iload=20m) | 16.98 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
 | startup_late_vref | startup.late_overshoot_pct | <= 5 | % | 0.004222 (iload=0.2m), 0 (iload=20m) | 0.047 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | startup_late_vref_time | startup.late_settle_us | <= 50 | us | 13.56 (iload=0.2m), 13.63 (iload=20m) | 16.73 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
-| sense_startup | startup.sense_settle_us | <= 50 | us | 36.89 (iload=0.2m), 19.26 (iload=20m) | 43.26 (ss_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
+| sense_startup | startup.sense_settle_us | <= 50 | us | 36.89 (iload=0.2m), 19.27 (iload=20m) | 43.26 (ss_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | line_transient | line.dev_pct | <= 3 | % | 2.145 (iload=0.2m), 2.288 (iload=20m) | 2.953 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
 | line_regulation | linereg.change_pct | <= 0.2 | % | 0.03594 | 0.04701 (ff_hot) | schematic with sense_core extracted | met on the schematic |
 | step_from_idle | step.idle_undershoot_mv | <= 300 | mV | 188.3 | 244.7 (ss_hot) | schematic with sense_core extracted | met on the schematic |
-| model_agreement_mismatch | model_mismatch.agree_10ma_pct_fs | <= 0.5 | % FS | 6.342e-05 to 0.07626 over 30 samples | 0.07626 (tt sample 17) | schematic with sense_core extracted | met on the schematic |
+| model_agreement_mismatch | model_mismatch.agree_10ma_pct_fs | <= 0.5 | % FS | 0.00164 to 0.06765 over 30 samples | 0.06765 (tt sample 12) | schematic with sense_core extracted | met on the schematic |
 | core_sense | core.ierr_pct_fs | <= 2 | % FS | 0.03372 | 0.08354 (ff_cold) | extracted layout | met |
 <!-- results: end -->
 
