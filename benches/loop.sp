@@ -22,7 +22,7 @@ ILOAD  vout   0      {iload}
 * ------------------------------------------------------------------------------
 * Regulator, wired as in mudsense
 * ------------------------------------------------------------------------------
-XBIAS  vin 0 vref ib_ea ib_buf ib_cc ib_cl ib_st bias
+XBIAS  vin 0 vref ib_ea ib_buf ib_cc ib_cl ib_st ib_il bias
 XSS    vin 0 vref refss                  ldo_ss
 XSTART vin 0 vref ib_st pg refss startup ldo_start
 XEA    vin 0 vout refss vfb_ea eao ib_ea ldo_ea
@@ -31,6 +31,7 @@ XPASS  vin pg vout                       ldo_pass
 XFB    vout vfb 0                        ldo_fb
 XCOUT  vout 0                            ldo_cout
 XCL    vin 0 vout vfb refss ib_cl       ldo_clamp
+XIL    vin 0 vout pg eao refss vfb vsns ib_il ldo_ilim
 
 XCORE  vin 0 vout pg vsns vsns snsrtn ib_cc startup sense_core
 XCTL   vout 0 clk rstn test sense_on ground_on                    mudsense_ctl

@@ -17,7 +17,7 @@ mudsense model testbench
 * ngspice's .noise needed source stepping and read 4.2 mV of noise at ff_hot
 * and 0.2 mA, which an AC injection at the dominant device contradicts.
 .subckt sense_chain VIN VSS VOUT VREF VSNS SNSRTN TEST ATEST
-XBIAS  VIN VSS VREF IB_EA IB_BUF IB_CC IB_CL IB_ST bias
+XBIAS  VIN VSS VREF IB_EA IB_BUF IB_CC IB_CL IB_ST IB_IL bias
 XSS    VIN VSS VREF REFSS               ldo_ss
 XSTART VIN VSS VREF IB_ST PG REFSS STARTUP ldo_start
 XEA    VIN VSS VOUT REFSS VFB EAO IB_EA ldo_ea
@@ -26,6 +26,7 @@ XPASS  VIN PG VOUT                      ldo_pass
 XFB    VOUT VFB VSS                     ldo_fb
 XCOUT  VOUT VSS                         ldo_cout
 XCL    VIN VSS VOUT VFB REFSS IB_CL     ldo_clamp
+XIL    VIN VSS VOUT PG EAO REFSS VFB VSNS IB_IL ldo_ilim
 XCORE  VIN VSS VOUT PG VSNS VSNS SNSRTN IB_CC STARTUP sense_core
 XDRV   VOUT VSS TEST VSS VSS VOUT SNS_N SNS_P GND_N GND_P test_drv
 XMUX   VOUT VSS VSNS ATEST SNS_N SNS_P GND_N GND_P      testmux

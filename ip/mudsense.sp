@@ -5,7 +5,7 @@
 .subckt mudsense VIN VSS VOUT VREF VSNS SNSRTN TEST ATEST CLK RSTN
 
 * bias and soft start
-XBIAS  VIN VSS VREF IB_EA IB_BUF IB_CC IB_CL IB_ST bias
+XBIAS  VIN VSS VREF IB_EA IB_BUF IB_CC IB_CL IB_ST IB_IL bias
 XSS    VIN VSS VREF REFSS               ldo_ss
 XSTART VIN VSS VREF IB_ST PG REFSS STARTUP ldo_start
 
@@ -16,6 +16,7 @@ XPASS  VIN PG VOUT                      ldo_pass
 XFB    VOUT VFB VSS                     ldo_fb
 XCOUT  VOUT VSS                         ldo_cout
 XCL    VIN VSS VOUT VFB REFSS IB_CL     ldo_clamp
+XIL    VIN VSS VOUT PG EAO REFSS VFB VSNS IB_IL ldo_ilim
 
 * load-current sense, ISNS joined to VSNS here
 XCORE  VIN VSS VOUT PG VSNS VSNS SNSRTN IB_CC STARTUP sense_core

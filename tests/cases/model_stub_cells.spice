@@ -1,5 +1,5 @@
 * empty cells of the top, for the command bench's own tests
-.subckt bias VIN VSS VREF IB_EA IB_BUF IB_CC IB_CL IB_ST
+.subckt bias VIN VSS VREF IB_EA IB_BUF IB_CC IB_CL IB_ST IB_IL
 .ends bias
 .subckt ldo_ss VIN VSS VREF REFSS
 .ends ldo_ss
@@ -17,6 +17,8 @@
 .ends ldo_cout
 .subckt ldo_clamp VIN VSS VOUT VFB REFSS IB
 .ends ldo_clamp
+.subckt ldo_ilim VIN VSS VOUT PG EAO REFSS VFB VSNS IB
+.ends ldo_ilim
 .subckt sense_core VIN VSS VOUT PG ISNS VSNS SNSRTN IB STARTUP
 .ends sense_core
 .subckt testmux VOUT VSS VSNS ATEST SEL SELB
