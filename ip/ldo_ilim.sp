@@ -12,12 +12,13 @@ XMSF  FL    IB    VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 L=8   W=1   nf=1 ad=0.2
 XMSE  FM    IB    VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 L=8   W=5   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2 $ flag mirror input, 5 uA while the limit acts
 
 * limit replica and threshold
-* XMR carries 1/500 of the pass current less the share that the drop on XRS
-* takes from its Vsg. XMB balances XMA when that drop, with the 5 uA of XMB,
-* equals 5 uA on XRT, so the replica trips near 62 uA and the output near
-* 38 mA at tt. The trip follows the bias, VREF over res_high_po, and spans
-* 33.5 to 44.3 mA over the five corners.
-XRS   VIN   S     VSS   sky130_fd_pr__res_high_po w=1.41 l=12.36 mult=4 m=4 $ four 3.6 kOhm units in parallel, 60 to 70 mV at the trip
+* XMR sees the pass device's gate and drain, and XRS takes 53 to 58 mV from
+* its Vsg at the trip, so it carries 1/557 to 1/583 of the pass current over
+* the corners. XMB balances XMA when the drop on XRS, with the 5 uA of XMB,
+* equals 5 uA on XRT, so XMR trips at 12.3 times the bias current, 67 uA at
+* tt. The trip follows the bias, VREF over res_high_po, and spans 33.5 to
+* 44.3 mA of output over the five corners.
+XRS   VIN   S     VSS   sky130_fd_pr__res_high_po w=1.41 l=12.36 mult=4 m=4 $ four 3.1 kOhm units in parallel, the sense resistor's unit
 XRT1  VIN   T1    VSS   sky130_fd_pr__res_high_po w=1.41 l=12.36 mult=1 m=1 $ units of XRS, 13.3 times XRS in all
 XRT2  T1    T2    VSS   sky130_fd_pr__res_high_po w=1.41 l=12.36 mult=1 m=1 $ unit
 XRT3  T2    T3    VSS   sky130_fd_pr__res_high_po w=1.41 l=12.36 mult=1 m=1 $ unit
