@@ -18,17 +18,20 @@ RTEST  test   0      1k
 RCLK   clk    0      1k
 RRSTN  rstn   0      1k
 ILOAD  vout   0      22m
-VHOLD  hold   0      0
+VHOLD  hold   0      pwl(0 0 20u 0 195u 1.75)
 RHOLD  vout   hold   1G
 
 XDUT   vin 0 vout vref vsns snsrtn test atest clk rstn mudsense
 
 * A current sink above the limit has no operating point between 0 and
-* 1.7 V, so the output is held by a source through 1 Ohm. The 100 pF on
-* VOUT plays no part in these operating points.
+* 1.7 V, so the output is held by a source through 1 Ohm. The source holds
+* 0 V for 20 us and then rises at 10 mV/us to 1.75 V, slow beside the limit
+* loop's microsecond, so each hold is read on the ramp as it passes; this
+* costs one transient where an operating point at each hold needed gmin
+* stepping and often the 200 us transient fallback.
 .control
 set num_threads=1
-save vout VHOLD#branch VRTN#branch
+save vout hold VHOLD#branch VRTN#branch
 
 * failing figures, kept if a point does not solve
 let vout_err = 999
@@ -46,27 +49,29 @@ end
 destroy
 
 * output held through 1 Ohm
-* The limit row judges limit_ma at the holds of 0, 0.9 and 1.7 V, the
-* overload row the sense current at the other holds and at 0 and 1.7 V.
 alter ILOAD dc = 0
 alter RHOLD = 1
-let low   = 1
-let high  = 0
-let least = 1
+tran 0.2u 195u 0 0.2u
+let iout_ma  = VHOLD#branch*1e3
+let isense_ua = VRTN#branch*1e6
+wrdata ilim_curve.txt v(vout) iout_ma isense_ua
+
+* The limit row judges limit_ma at the holds of 0, 0.9 and 1.7 V, the
+* overload row the sense current at 0, 0.4, 0.8, 1.2 and 1.7 V.
+let low    = 1
+let high   = 0
+let least  = 1
 let failed = 0
 foreach volts 0 0.4 0.8 0.9 1.2 1.7
-  alter VHOLD dc = $volts
-  let out_v   = -1
+  let when = 19.9e-6 + $volts/1e4
   let held_i  = -1
   let sense_i = -1
-  op
-  let out_v   = v(vout)
-  let held_i  = i(VHOLD)
-  let sense_i = i(VRTN)
-  let held_v  = $volts
-  let solved  = 1
+  let out_v   = -1
+  meas tran held_i  find VHOLD#branch at=$&when
+  meas tran sense_i find VRTN#branch  at=$&when
+  meas tran out_v   find v(vout)      at=$&when
+  let held_v = $volts
   if out_v < held_v | out_v > held_v + 0.2 | held_i < 0 | sense_i < -1m
-    let solved = 0
     let failed = 1
   end
   let held_ma  = held_i*1e3
@@ -74,7 +79,7 @@ foreach volts 0 0.4 0.8 0.9 1.2 1.7
   echo "hold_{$volts}v: iout_ma = $&held_ma, isense_ua = $&sense_ua, vout = $&out_v"
   if $volts = 0 | $volts = 0.9 | $volts = 1.7
     let limit = -999
-    if solved = 1
+    if failed = 0
       let limit = held_ma
     end
     echo "limit_ma = $&limit"
@@ -90,7 +95,6 @@ foreach volts 0 0.4 0.8 0.9 1.2 1.7
       let least = sense_i
     end
   end
-  destroy
 end
 if failed = 0
   let limit_min = low*1e3
