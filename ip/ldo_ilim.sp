@@ -57,8 +57,8 @@ XMI2N ON    FLB   VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=1   nf=1 ad=0.2
 * 3.46 V.
 XMRS  REFSS FL    RSW   VSS sky130_fd_pr__nfet_g5v0d10v5 L=2   W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  mult=1 m=1 $ about 10 kOhm, small beside XRSW
 XRSW  RSW   VFB   VSS   sky130_fd_pr__res_high_po w=0.35 l=99 mult=1 m=1 $ 100 kOhm, a sixth of the ramp resistor
-XMEG  EG    ON    PG    VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  mult=1 m=1 $ passes PG to the clamp's gate, no DC current
-XMEZ  EG    FLB   VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  mult=1 m=1 $ holds the clamp off in regulation
+XMEG  EG    ON    PG    VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  mult=1 m=1 $ passes PG to the gate of XMEC, no DC current
+XMEZ  EG    FLB   VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  mult=1 m=1 $ holds XMEC off in regulation
 XMEC  VIN   EG    EAO   VSS sky130_fd_pr__nfet_05v0_nvt    L=1   W=4   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=1 m=1 $ native as the follower, sources the amplifier's 10 uA sink
 
 * flag current into VSNS
