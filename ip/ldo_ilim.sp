@@ -30,7 +30,8 @@ XMA   G     G     T     VIN sky130_fd_pr__pfet_g5v0d10v5 L=4   W=20  nf=1 ad=5.8
 XMB   D     G     S     VIN sky130_fd_pr__pfet_g5v0d10v5 L=4   W=20  nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 mult=1 m=1 $ matched to XMA
 
 * gate lift
-XMP   PG    D     VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 L=1   W=10  nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 mult=1 m=1 $ beats the buffer's 93 uA sink at ff_cold with D 1.7 V below VIN
+XMP   LIFT  D     VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 L=1   W=10  nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 mult=1 m=1 $ beats the buffer's 93 uA sink at ff_cold with D 1.7 V below VIN
+XRL   LIFT  PG    VSS   sky130_fd_pr__res_high_po w=5.73 l=1 mult=1 m=1 $ lift link, the loop break of the limit-loop testbench
 XCC   D     PG    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1 $ 1.8 pF across the lift, splits the poles of D and PG
 
 * overload detect
