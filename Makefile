@@ -122,7 +122,7 @@ profiles: $(VENV)/.stamp core-netlist
 
 # each block's shortest bench at the crossings of the corners, CROSSING_JOBS at a time
 CROSSING_CONFIG  := crossings/crossings.toml
-CROSSING_BENCHES := sense ccii loop step reg release clamp startup testmux headroom linereg
+CROSSING_BENCHES := sense ccii loop step reg release clamp startup testmux headroom linereg ilim ilimloop short
 CROSSING_RUNS    := build/crossings/runs
 CROSSING_JOBS    ?= 4
 

@@ -37,6 +37,13 @@ IPROBE 0            xdut.xcl.gate dc 0 ac 0
 set num_threads=1
 save vout xdut.xcl.gate xdut.xcl.shg VPROBE#branch @m.xdut.xcl.xmsh.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xpass.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
 
+* failing figures, kept if an analysis does not run
+let pm     = -999
+let ugf    = -1
+let gm     = -999
+let dcgain = -999
+let tpeak  = -999
+
 * open the gate link so that the probe alone joins the two nodes
 alter @r.xdut.xcl.xrg.rbody[resistance] = 1e15
 

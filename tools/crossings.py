@@ -25,6 +25,9 @@ BLOCKS = {
     "testmux":  "the test mux",
     "headroom": "the headroom of the sense core and the error amplifier",
     "linereg":  "the DC line regulation",
+    "ilim":     "the current limit and the overload flag",
+    "ilimloop": "the current limit's loop",
+    "short":    "the recovery from a short",
 }
 
 STATUSES = ("met", "missed", "failed")

@@ -21,7 +21,8 @@ devices and the native 5 V NMOS of the SKY130 PDK.
                                                              ccii  Y ◄┘
                                                                    Z ─► VSNS ─► sense_res ─► SNSRTN
                               TEST ─► test_drv ─► testmux: VSNS or VSS ─► ATEST
- bias: VREF-referenced currents for ldo_ea, ldo_buf, ldo_clamp, ccii and ldo_start
+ ldo_ilim: limit replica on PG and VOUT; above the limit it lifts PG, pulls REFSS towards VFB and sources a flag current into VSNS
+ bias: VREF-referenced currents for ldo_ea, ldo_buf, ldo_clamp, ldo_ilim, ccii and ldo_start
  ldo_start: holds PG at VIN and ldo_ss at 0 V until the bias and VIN are up, then pulses STARTUP to ccii
 ```
 
@@ -175,13 +176,14 @@ each device size beside it.
 | ldo_fb | res_high_po divider of three matched units, VFB = 2/3 VOUT |
 | ldo_cout | 100 pF of cap_mim_m3_1 |
 | ldo_clamp | fast shunt on VOUT that limits the overshoot of a load release, with a Miller capacitor and zero resistor for its own loop and a floor on the idle shunt gate |
+| ldo_ilim | current limit: a pass unit with its drain on VOUT senses the output current through a source resistor against a threshold from the bias, and above 33 to 44 mA a lift device raises PG, REFSS is pulled down towards VFB and at least 50 uA of flag current flows into VSNS |
 | sense_replica | one unit of the pass device |
 | ccii | class A current conveyor, Y on VOUT, X on the replica drain, Z into VSNS, with a start-up sink on the mirror gate |
 | sense_res | 12.5 kOhm of res_high_po from matched units, its body on VSS |
 | sense_core | replica, conveyor and resistor; the drawn cell of `layout/sense_core.tcl`, simulated from its extraction in every testbench |
 | mudsense_ctl | `rtl/mudsense_ctl.sv`: TEST and reset synchronisers and the break-before-make sequencer of the mux, in sky130_fd_sc_hd cells on VOUT, simulated as the routed netlist of `make flow` |
 | test_drv | pull-downs on TEST and RSTN, and an inverter pair on VOUT for each switch's NMOS and PMOS gates |
-| testmux | NMOS-led transmission gates onto ATEST |
+| testmux | NMOS transmission gate from VSNS onto ATEST in test mode, and ATEST grounded otherwise |
 
 ## 6. Sense core layout
 
@@ -232,6 +234,7 @@ source from SNSRTN to VSS.
 | line | VIN steps from 2.4 to 3.6 V and back with 10 us edges, then with 1 us edges, at 0.2 and 20 mA | dev_pct (10 us edges), line_transient, a row of the project; fast_peak_pct and fast_under_mv (1 us edges) printed |
 | linereg | operating points at VIN of 2.4 and 3.6 V, at 0.2 and 20 mA, at every corner whatever its vdd | change_pct, VOUT's change in % of 1.8 V at the worse load, row line_regulation of the project |
 | clamp | 0.2 mA of load and 0.1, 0.26, 0.5, 5 or 13 mA pushed into VOUT, Tian's injection at the link between the clamp's gate node and the shunt gate | pm_deg, clamp_phase_margin, a row of the project; ugf_mhz, gm_db, shunt_ma printed |
+| ilim | 22 mA of load, one operating point; then VOUT held through 1 Ohm by a source that holds 0 V for 20 us and rises at 10 mV/us to 1.75 V, each hold read as the ramp passes it | vout_22ma_err_pct (row current_limit_22ma); limit_ma at 0, 0.9 and 1.7 V (row current_limit, and with 30 mismatch samples at tt, ss_hot and ff_cold, current_limit_mismatch); overload_sense_ua, the least sense current at 0, 0.4, 0.8, 1.2 and 1.7 V (row overload_sense) |
 | iq | 100 us transient at 0.2 mA | iq_ua; with 30 mismatch samples at tt, iq_mismatch, a row of the project |
 | headroom | a command bench (`python3 -m mudsense.headroom`) that writes its deck from `benches/headroom.sp`: at 2.4 V (ss_cold, ss_hot) with VOUT 3% low at 20 mA, above 3 V (tt, ff_cold, ff_hot) at 0.2 mA. It finds each listed device of the sense core by its drain, gate and source nets, so that it reads the extracted core too, and prints a failing figure when one is missing | min_margin_mv, devices_listed, devices_read; rows headroom (25 mV at the five corners) and, with 30 mismatch samples at ss_cold and ff_hot, headroom_mismatch (10 mV) of the project |
 | logic | a command bench (`python3 -m mudsense.logic`) on the test mux sequencer `rtl/mudsense_ctl.sv`. A Verilator testbench drives 200000 cycles of fixed-seed random TEST changes and RSTN pulses, some between two edges, against a reference model, and checks that the switches never both close, open for exactly two cycles between modes and ground ATEST in reset. An Icarus test holds RSTN low from time zero and fails on any unknown output | failures, the sum over both; row logic_bench. A missing tool, a build error or a testbench that prints no verdict fails the command |
