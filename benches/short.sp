@@ -48,7 +48,7 @@ let shunt_ma = 999
 let corners = @vctl[pwl]
 let tremove = corners[6]
 let tstop   = tremove + 80u
-tran 50n $&tstop 0 10n
+tran 50n $&tstop 0 50n
 
 let iout   = i(VSHORT) + 0.2m
 let isns   = i(VRTN)

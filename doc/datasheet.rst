@@ -18,7 +18,10 @@ that replica and pass device share gate, source and drain voltages, and
 conveys the replica current to its Z output. That current, 40 uA at full
 scale, develops 0.5 V across a 12.5 kOhm res_high_po resistor. A clocked
 controller routes the sense voltage to the analog test pin ATEST on demand,
-break-before-make, and grounds ATEST otherwise.
+break-before-make, and grounds ATEST otherwise. Above the load range a
+current limit holds the output current near 38 mA and raises the sense
+current above full scale, so that an overload or a short never reads as a
+light load (Section 6).
 
 The conveyor's Y node is a native source follower on VOUT. Its X node is a
 regulated current cell that holds the replica drain at VOUT, with a
@@ -133,7 +136,8 @@ The figures of Section 4 hold under the conditions below.
 
 The VIN slew limit follows from the line testbench: VIN edges of 10 us keep
 VOUT within 3 %, while 1 us edges take it well beyond 5 % (Section 4.2).
-Load edges must take 1 us or more. With 100 ns edges from 0.2 to 20 mA VOUT
+Above 20 mA the output current is limited to 33 to 44 mA (Section 6), and
+the regulation holds up to 22 mA. Load edges must take 1 us or more. With 100 ns edges from 0.2 to 20 mA VOUT
 collapses, because 18 mA discharges the 100 pF at 0.18 V/ns long before
 the loop answers near 1 MHz. The step testbench's deck rerun by hand with
 that edge, on the schematic with the sense core extracted, pulled VOUT
@@ -141,7 +145,7 @@ below ground into the ideal load, to -0.84 V at tt and -0.86 V at ss_hot.
 The rows undershoot and step_from_idle hold the 1 us edges from 2 and from
 0.2 mA.
 The sense rows assume that the replica sits at the centroid of the pass
-array, in the same orientation as its units (Section 8).
+array, in the same orientation as its units (Section 10).
 
 4. Electrical characteristics
 =============================
@@ -635,8 +639,9 @@ TEST is sampled on the rising edge of CLK by two flops. A change of the
 synchronised TEST opens the closed switch at once and closes the other two
 clock cycles later, so that VSNS and ATEST are never joined to VSS through
 both switches. The controller's outputs come straight from flops and drive
-inverters on VOUT, which swing the NMOS and PMOS gates of each switch
-between VSS and VOUT. While RSTN is low, ATEST is grounded at once and needs
+inverters on VOUT, which swing the switches' gates between VSS and VOUT.
+The sense switch is an NMOS alone, which carries the 0 to 0.5 V of VSNS,
+and the ground switch pairs an NMOS with a small PMOS. While RSTN is low, ATEST is grounded at once and needs
 no clock. RSTN is released on a clock edge through two flops of its own.
 
 .. list-table::
@@ -674,7 +679,55 @@ OpenROAD flow takes 23 cells in a 60 by 60 um block: 7 flip-flops, 5 gates,
 a tie cell, 4 clock buffers and 6 delay cells that the flow added for hold
 at the fast corner.
 
-6. Typical curves
+6. Current limit
+================
+
+The current limit ldo_ilim holds the output current of an overloaded or
+shorted VOUT near 38 mA at tt and between 33 and 45 mA over the five
+corners, and raises the sense current above full scale while it acts. A
+second pass unit (XMR) has its gate on PG and its drain on VOUT, so it sees
+the pass device's Vgs and Vds at every VOUT, in regulation and in a short,
+and carries 1/557 to 1/583 of the output current. Its source resistor XRS
+drops 53 to 58 mV at the trip. A common-gate comparator (XMA, XMB) holds
+that drop against the limit's bias current on XRT, 13.3 units of XRS, and
+above the trip its output turns on a PMOS (XMP) that lifts PG against the
+buffer's sink. The trip follows the bias current, VREF over res_high_po, so
+its spread over the corners is that of the sheet resistance, and the
+nominal sits near 38 mA to stay within 25 to 60 mA.
+
+While the limit acts, three more things happen. REFSS is pulled towards VFB
+through a switch and 100 kOhm (XMRS, XRSW), never below it, so that the
+error amplifier rests at its low rail and VOUT returns on the soft start's
+ramp once the overload ends. A native device (XMEC) holds EAO about one
+threshold below PG, so the amplifier takes PG back from the limit soon after
+a short is removed. A switched mirror sources at least 50 uA into VSNS, so an
+overload reads above full scale at every VOUT, where the conveyor alone would
+read a short as no load. The mirror is off in regulation and leaks under
+0.2 nA into VSNS at 85 C, and the test mux carries VSNS on an NMOS alone, so
+that no junction on VSNS is tied to VOUT.
+
+The replica's current reaches VOUT beside the pass device, so the sense
+reads it as missing, 0.17 to 0.18 % of the reading. The sense rows of
+Section 4.1 are measured with the limit in place. The limit adds about
+16 uA to the quiescent current (the iq row).
+
+.. limit-rows: begin
+.. limit-rows: end
+
+The output current against VOUT, held through 1 Ohm by a source that rises
+at 10 mV/us, and the sense current at SNSRTN, are shown below at the five
+corners.
+
+.. image:: img/current_limit.png
+
+A 1 Ohm short applied at tt with 0.2 mA of load, and removed 30 us later
+with 10 ns and with 1 us edges, is shown below. On the removal VOUT first
+jumps towards 1.6 V, the clamp pulls it back while the pass device is
+still at the limit, and VOUT then rises on the soft start's ramp.
+
+.. image:: img/short_circuit.png
+
+7. Typical curves
 =================
 
 Each curve is drawn by ``tools/plots.py`` from the signoff run ``mudsense``,
@@ -721,7 +774,7 @@ current as a share of the load.
 
 .. image:: img/startup.png
 
-7. Trim procedure
+8. Trim procedure
 =================
 
 The sense voltage is trimmed in gain and offset from two readings of VSNS,
@@ -750,7 +803,7 @@ short resistor units that were tried. The coefficient at each corner is
 given in Section 4.2, and the error after a 27 C trim is the row
 temperature_trim in Section 4.1.
 
-8. Sense model
+9. Sense model
 ==============
 
 A behavioural model in ``model/sense.py`` describes the sense chain by
@@ -776,8 +829,8 @@ sign-off, with the two-point trim on its output:
 
 .. include:: profiles.rst
 
-9. Layout and area
-==================
+10. Layout and area
+===================
 
 The sense core (replica, conveyor and sense resistor) is drawn in Magic
 from the kit's device generators by ``layout/sense_core.tcl``. The three
@@ -812,7 +865,7 @@ must sit at the centroid of the pass array, in the same orientation as its
 units, so that gradients of threshold and of source resistance reach both
 alike.
 
-10. Verification summary
+11. Verification summary
 ========================
 
 The design is judged by the project's sign-off command, ``signoff``, whose
@@ -1037,7 +1090,7 @@ controller's layout versus its netlist (LVS) and DRC of its GDS outside the
 router's own check, and any noise of the clocked controller, since ngspice
 has no periodic noise analysis.
 
-11. Known limitations
+12. Known limitations
 =====================
 
 The limitations below lie outside every row, and were found in runs that
@@ -1050,7 +1103,7 @@ are not part of the sign-off.
   28.4 dB of loop gain left, against 1.845 to 1.848 V at the other corners
   (clamp testbench of the signoff run ``mudsense``, which prints VOUT and
   the loop gain at DC with each margin).
-- A trim taken at 27 C does not hold over temperature (Section 7).
+- A trim taken at 27 C does not hold over temperature (Section 8).
 - The idle shunt conducts a little, since its gate floor tracks the
   shunt's threshold so that the shunt starts sooner on a release. The floor
   is designed for 1 to 6 uA over the corners, which the sense reads as load,
