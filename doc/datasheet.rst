@@ -190,40 +190,40 @@ the peak loop gain printed.
    * - sense_typical
      - <= 2
      - % FS
-     - 0.08695
-     - 0.08695 (tt)
+     - 0.09364
+     - 0.09364 (tt)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_untrimmed
      - <= 2
      - % FS
-     - 0.08695
-     - 0.1076 (ff_cold)
+     - 0.09364
+     - 0.1926 (ss_cold)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_mismatch
      - <= 4
      - % FS
-     - 0.03977 to 2.013 over 30 samples
-     - 2.013 (tt sample 28)
+     - 0.02836 to 2.468 over 30 samples
+     - 2.468 (tt sample 30)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_trimmed
      - <= 1
      - % FS
-     - 0.01678
-     - 0.01678 (tt)
+     - 0.01756
+     - 0.01756 (tt)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - test_mode
      - <= 0.5
      - % FS
-     - 0.00032
-     - 0.00196 (ss_hot)
+     - 0.00028
+     - 0.00192 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -238,8 +238,8 @@ the peak loop gain printed.
    * - vout
      - <= 3
      - %
-     - 0.09407 (vdd=2.4), 0.07825 (vdd=3.3), 0.07365 (vdd=3.6)
-     - 0.1044 (ss_cold vdd=2.4)
+     - 0.09406 (vdd=2.4), 0.07823 (vdd=3.3), 0.07363 (vdd=3.6)
+     - 0.1048 (ss_cold vdd=2.4)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -254,31 +254,31 @@ the peak loop gain printed.
    * - settling
      - <= 5
      - us
-     - 1.483
-     - 1.877 (ss_hot)
+     - 1.48
+     - 1.873 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - phase_margin
      - >= 45
      - deg
-     - 79.2 (iload=0.2m), 87.44 (iload=20m)
-     - 77.09 (ff_hot iload=0.2m)
+     - 79.13 (iload=0.2m), 87.38 (iload=20m)
+     - 77.01 (ff_hot iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - startup_time
      - <= 50
      - us
-     - 18.87 (iload=0.2m), 18.96 (iload=20m)
-     - 24.72 (ss_hot iload=20m)
+     - 18.87 (iload=0.2m), 18.83 (iload=20m)
+     - 24.78 (ss_hot iload=20m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - startup_overshoot
      - <= 5
      - %
-     - 0.004222 (iload=0.2m), 0 (iload=20m)
+     - 0.004167 (iload=0.2m), 0 (iload=20m)
      - 0.047 (ff_hot iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
@@ -286,23 +286,23 @@ the peak loop gain printed.
    * - iq
      - <= 500
      - uA
-     - 368.9
-     - 368.9 (tt)
+     - 385.1
+     - 385.1 (tt)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - model_agreement
      - <= 0.5
      - % FS
-     - 0.0007216
-     - 0.001299 (ss_cold)
+     - 0.0007823
+     - 0.001334 (ss_cold)
      - mudsense
      - model, fitted to schematic with sense_core extracted
      - met on the schematic
    * - dynamic_range (stretch)
      - >= 70
      - dB
-     - 75.75
+     - 75.76
      - 74.56 (ss_hot)
      - mudsense
      - model, fitted to schematic with sense_core extracted
@@ -310,8 +310,8 @@ the peak loop gain printed.
    * - temperature_trim (stretch)
      - <= 0.5
      - % FS
-     - 3.114
-     - 3.126 (ss_cold)
+     - 3.112
+     - 3.125 (ss_cold)
      - mudsense
      - model, fitted to schematic with sense_core extracted
      - missed on the schematic (stretch)
@@ -351,7 +351,7 @@ the peak loop gain printed.
      - <= 5
      - %
      - 3.497
-     - 4.853 (ss_hot)
+     - 4.854 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -374,16 +374,16 @@ the peak loop gain printed.
    * - vout_mismatch
      - <= 1.5
      - %
-     - 0.04218 to 0.6754 over 30 samples at 3 points each
-     - 0.6754 (tt vdd=3.6 sample 9)
+     - 0.05793 to 0.8373 over 30 samples at 3 points each
+     - 0.8373 (tt vdd=2.4 sample 7)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - iq_mismatch
      - <= 500
      - uA
-     - 343.6 to 386.7 over 30 samples
-     - 386.7 (tt sample 25)
+     - 363.2 to 406.4 over 30 samples
+     - 406.4 (tt sample 25)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -391,7 +391,7 @@ the peak loop gain printed.
      - <= 4
      - % FS
      - not run
-     - 2.285 (ss_cold sample 28)
+     - 2.633 (ss_cold sample 30)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -399,39 +399,39 @@ the peak loop gain printed.
      - >= 10
      - mV
      - not run
-     - 21.94 (ss_cold sample 14)
+     - 24.43 (ss_cold sample 15)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_overlap
      - <= 0.3
      - V
-     - 0.04426
-     - 0.04629 (ff_hot)
+     - 0.04636
+     - 0.0486 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_break
      - <= 0.1
      - cycles
-     - 0.00074
-     - 0.00087 (ff_hot)
+     - 0.0009
+     - 0.0014 (ss_cold)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_ground
      - <= 2.5
      - mV
-     - 0.0001405
-     - 0.0001443 (ff_hot)
+     - 8.876e-05
+     - 0.0001189 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_reset
      - <= 0.3
      - V
-     - 1.081e-05
-     - 1.428e-05 (ff_hot)
+     - 1.009e-05
+     - 1.32e-05 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -446,7 +446,7 @@ the peak loop gain printed.
    * - clamp_phase_margin
      - >= 45
      - deg
-     - 180 (push=0.1m), 56.72 (push=0.26m), 63.53 (push=0.5m), 68.82 (push=5m), 71.31 (push=13m)
+     - 180 (push=0.1m), 56.72 (push=0.26m), 63.55 (push=0.5m), 68.83 (push=5m), 71.32 (push=13m)
      - 54.81 (ss_hot push=0.26m)
      - mudsense
      - schematic with sense_core extracted
@@ -454,7 +454,7 @@ the peak loop gain printed.
    * - startup_fast
      - <= 5
      - %
-     - 0.004222 (iload=0.2m), 0 (iload=20m)
+     - 0.004167 (iload=0.2m), 0 (iload=20m)
      - 0.047 (ff_hot iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
@@ -462,15 +462,15 @@ the peak loop gain printed.
    * - startup_fast_time
      - <= 50
      - us
-     - 13.55 (iload=0.2m), 13.62 (iload=20m)
-     - 16.98 (ss_hot iload=20m)
+     - 13.21 (iload=0.2m), 13.37 (iload=20m)
+     - 17.13 (ss_hot iload=20m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - startup_late_vref
      - <= 5
      - %
-     - 0.004222 (iload=0.2m), 0 (iload=20m)
+     - 0.004167 (iload=0.2m), 0 (iload=20m)
      - 0.047 (ff_hot iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
@@ -486,15 +486,15 @@ the peak loop gain printed.
    * - sense_startup
      - <= 50
      - us
-     - 36.89 (iload=0.2m), 19.27 (iload=20m)
-     - 43.26 (ss_hot iload=0.2m)
+     - 36.92 (iload=0.2m), 19.27 (iload=20m)
+     - 43.3 (ss_hot iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - line_transient
      - <= 3
      - %
-     - 2.145 (iload=0.2m), 2.288 (iload=20m)
+     - 2.146 (iload=0.2m), 2.288 (iload=20m)
      - 2.953 (ss_hot iload=20m)
      - mudsense
      - schematic with sense_core extracted
@@ -502,7 +502,7 @@ the peak loop gain printed.
    * - line_regulation
      - <= 0.2
      - %
-     - 0.03594
+     - 0.03592
      - 0.04701 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
@@ -510,16 +510,72 @@ the peak loop gain printed.
    * - step_from_idle
      - <= 300
      - mV
-     - 188.3
-     - 244.7 (ss_hot)
+     - 188.9
+     - 250.5 (ss_hot)
+     - mudsense
+     - schematic with sense_core extracted
+     - met on the schematic
+   * - current_limit
+     - >= 25 and <= 60
+     - mA
+     - 38.14, 38.16, 38.12
+     - 44.26 (ff_cold)
+     - mudsense
+     - schematic with sense_core extracted
+     - met on the schematic
+   * - current_limit_22ma
+     - <= 3
+     - %
+     - 0.08135
+     - 0.1075 (ss_cold)
+     - mudsense
+     - schematic with sense_core extracted
+     - met on the schematic
+   * - current_limit_mismatch
+     - >= 25 and <= 60
+     - mA
+     - 34.67 to 43.21 over 30 samples at 3 points each
+     - 51.03 (ff_cold sample 3)
+     - mudsense
+     - schematic with sense_core extracted
+     - met on the schematic
+   * - overload_sense
+     - >= 40
+     - uA
+     - 66.61
+     - 57.11 (ss_cold)
+     - mudsense
+     - schematic with sense_core extracted
+     - met on the schematic
+   * - short_recovery
+     - <= 5
+     - %
+     - 0.004173 (edge=10n), 0.004173 (edge=1u)
+     - 0.04701 (ff_hot edge=10n)
+     - mudsense
+     - schematic with sense_core extracted
+     - met on the schematic
+   * - short_recovery_settle
+     - <= 3
+     - %
+     - 0.004173 (edge=10n), 0.004173 (edge=1u)
+     - 0.04701 (ff_hot edge=10n)
+     - mudsense
+     - schematic with sense_core extracted
+     - met on the schematic
+   * - limit_phase_margin
+     - >= 45
+     - deg
+     - 69.03 (hold=0), 69.13 (hold=0.9), 69.31 (hold=1.7), 71.27 (hold=1.8)
+     - 65.57 (ff_cold hold=0)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - model_agreement_mismatch
      - <= 0.5
      - % FS
-     - 0.00164 to 0.06765 over 30 samples
-     - 0.06765 (tt sample 12)
+     - 0.001344 to 0.05368 over 30 samples
+     - 0.05368 (tt sample 30)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -557,18 +613,18 @@ testbench runs two loads, the tt column gives both.
      - Testbench
    * - VSNS settling to 1 % FS after a 2 to 20 mA step with 1 us edges
      - us
-     - 1.619
-     - 1.456 to 2.827
+     - 1.62
+     - 1.457 to 2.82
      - step
    * - VSNS settling to 1 % FS after a 20 to 0.2 mA release with 1 us edges
      - us
-     - 6.576
-     - 4.495 to 8.835
+     - 6.575
+     - 4.494 to 8.833
      - release
    * - PSRR, VIN to VOUT, at 1 kHz and 0.2 mA
      - dB
      - 53.72
-     - 51.54 to 55.74
+     - 51.54 to 55.73
      - psrr
    * - PSRR, VIN to VOUT, at 1 kHz and 20 mA
      - dB
@@ -577,58 +633,58 @@ testbench runs two loads, the tt column gives both.
      - psrr
    * - PSRR, VIN to VOUT, at 1 MHz and 0.2 mA
      - dB
-     - -0.4274
-     - -1.471 to 1.043
+     - -0.4438
+     - -1.495 to 1.032
      - psrr
    * - PSRR, VIN to VOUT, at 1 MHz and 20 mA
      - dB
-     - 0.2937
-     - -0.7795 to 1.621
+     - 0.2856
+     - -0.7893 to 1.614
      - psrr
    * - VOUT peak on VIN steps of 2.4 to 3.6 V with 1 us edges, 0.2 and 20 mA
      - %
-     - 7.494, 13.69
-     - 6.376 to 16.3
+     - 7.504, 13.71
+     - 6.384 to 16.33
      - line
    * - VOUT undershoot on the VIN step back with 1 us edges, 0.2 and 20 mA
      - mV
-     - 336.7, 341
-     - 257.5 to 429.7
+     - 336.8, 341.1
+     - 257.5 to 429.9
      - line
    * - regulation loop crossover, 0.2 and 20 mA
      - MHz
-     - 0.6995, 0.7265
-     - 0.5045 to 0.9859
+     - 0.6997, 0.7263
+     - 0.5046 to 0.9857
      - loop
    * - VSNS noise, 100 Hz to 1 MHz, at 0.2 mA, an estimate from .noise
      - uV rms
-     - 20.61
-     - 18.12 to 23.03
+     - 20.6
+     - 18.11 to 23.02
      - model
    * - VSNS noise, 100 Hz to 1 MHz, at 20 mA, an estimate from .noise
      - uV rms
-     - 81.54
-     - 68.06 to 93.53
+     - 81.5
+     - 68.03 to 93.48
      - model
    * - VSNS temperature coefficient at 20 mA, -40 to 85 C
      - ppm/K
-     - 459.8
-     - 459 to 463.5
+     - 459.5
+     - 458.7 to 463.2
      - model
    * - model gain error g, fitted
      - % FS
-     - 0.01268
-     - -16.2 to 16.33
+     - -0.1676
+     - -16.35 to 16.12
      - model
    * - model offset o, fitted
      - % FS
-     - 0.05614
-     - 0.03996 to 0.06428
+     - 0.05607
+     - 0.03985 to 0.06428
      - model
    * - model bend b, fitted
      - % FS
-     - -0.07519
-     - -0.07519 to 0.04296
+     - -0.08106
+     - -0.08106 to 0.03393
      - model
 .. further: end
 
@@ -711,8 +767,61 @@ reads it as missing, 0.17 to 0.18 % of the reading. The sense rows of
 Section 4.1 are measured with the limit in place. The limit adds about
 16 uA to the quiescent current (the iq row).
 
-.. limit-rows: begin
-.. limit-rows: end
+The limit's rows are listed below with their figures from the signoff run
+``mudsense`` of commit 68c6ae2, on the schematic with the sense core
+extracted. They also stand in Section 4.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 12 24
+
+   * - Row
+     - Condition
+     - Limit
+     - Figure
+   * - current_limit
+     - VOUT held through 1 Ohm at 0, 0.9 and 1.7 V, five corners
+     - 25 to 60 mA
+     - 33.49 to 44.26 mA
+   * - current_limit_mismatch
+     - the same, 30 fixed-seed samples at tt, ss_hot and ff_cold
+     - 25 to 60 mA
+     - 30.63 (ss_hot) to 51.03 mA (ff_cold)
+   * - current_limit_22ma
+     - 22 mA of load, no hold, five corners
+     - 3 %
+     - 0.108 % at most
+   * - overload_sense
+     - sense current at SNSRTN, VOUT held at 0, 0.4, 0.8, 1.2 and 1.7 V
+     - 40 uA
+     - 57.1 uA at least
+   * - limit_phase_margin
+     - loop cut at the lift's output into PG, the three holds and the knee
+     - 45 degrees
+     - 65.6 degrees at least (ff_cold, 0 V)
+   * - short_recovery
+     - 1 Ohm short at 0.2 mA removed with 10 ns and with 1 us edges
+     - 5 %
+     - 0.047 % at most
+   * - short_recovery_settle
+     - deviation from 50 to 80 us after the removal
+     - 3 %
+     - 0.047 % at most
+
+At the knee a load resistor leaves 0.1 % of the buffer's sink in the error
+amplifier's follower, with VOUT 1.764 to 1.797 V. The limit loop crosses
+over at 0.9 to 1.7 MHz, all in the same run. In ``signoff sim`` runs of
+the ilimloop testbench during the design, the phase below crossover dipped
+to -171 degrees at ff_cold near 60 to 100 kHz, where the loop gain is still
+35 to 50 dB, from a lightly damped pole pair near 15 to 20 kHz. It never
+crossed -180 degrees, but the row reads the margin at crossover alone. On
+the removal of a short the clamp's shunt sinks 10.9 mA at ss_hot up to
+33.1 mA at ff_cold for a few microseconds (short testbench of the same
+run). ``signoff sim`` runs of the clamp testbench at each corner's peak
+current, outside the sign-off, read 70.7 to 76.5 degrees. No row covers that point,
+because above about 15 mA at ss_cold and ss_hot a pushed current moves
+VOUT beyond the clamp's range, so one list of pushes cannot serve every
+corner.
 
 The output current against VOUT, held through 1 Ohm by a source that rises
 at 10 mV/us, and the sense current at SNSRTN, are shown below at the five
@@ -875,12 +984,10 @@ with 30 fixed-seed mismatch samples where matching matters, and holds each
 figure to the specification's locked limits and the project's own rows.
 ``sense_core`` judges the drawn core alone: DRC in Magic and in the kit's
 KLayout deck, LVS in Netgen, extraction, and the core testbench at the five
-corners. The runs below were made on a clean clone of commit a618495, and
-the commits after it change documents only. Two other simulations shared
-the 8 cores during the run, so its wall time and the times in the table
-below are longer than on an idle machine (960 s and 102.9 CPU minutes for
-commit e7c7dcc, whose circuit differs only in the clamp's switched XMZ). Figures in
-Sections 4 and 6 come from the same runs.
+corners. The runs below were made on a clean clone of commit 68c6ae2. The
+commits after it change documents and let the short testbench take steps of
+up to 50 ns, which read the same figures to four digits. Figures in Sections
+4 and 6 come from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -889,15 +996,15 @@ Sections 4 and 6 come from the same runs.
    * - Run
      - Result
      - Open items
-   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit a618495, empty HOME, 8 cores
-     - SIGNOFF PASS: 40 of 40 rows met; 3 of 3 faults caught
+   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit 68c6ae2, empty HOME, 8 cores
+     - SIGNOFF PASS: 47 of 47 rows met; 4 of 4 faults caught
      - temperature_trim (stretch, unmet)
    * - ``signoff run signoff/sense_core.toml`` in the same run
      - SIGNOFF PASS: DRC, LVS, extraction, row core_sense, 1 of 1 fault caught
      - none
    * - ``.ci/run``, the same clone
-     - pytest 149 passed; wall time 1530 s, against the 30 minutes aimed at; 175.7 CPU minutes of simulation (table below)
-     - none
+     - pytest 149 passed; wall time 1901 s, over the 30 minutes aimed at; 226.3 CPU minutes of simulation (table below)
+     - ci_wall_time in signoff/pending (failure note "Sign-off over its wall time with the current limit")
 
 The sign-off is held to 240 CPU minutes of simulation, so that a machine
 of two cores finishes CI within its limit, and no run may take over 30
@@ -923,83 +1030,103 @@ table``).
    * - ``mudsense``
      - testmux
      - 5
-     - 43.8
-     - 9.4
-   * - ``mudsense``
-     - reg
-     - 105
-     - 43.5
-     - 0.8
+     - 44.5
+     - 10.2
    * - ``mudsense``
      - sense
      - 95
-     - 36.2
+     - 42.9
+     - 1.4
+   * - ``mudsense``
+     - reg
+     - 105
+     - 38.6
+     - 0.9
+   * - ``mudsense``
+     - ilim
+     - 95
+     - 19.5
      - 0.7
    * - ``mudsense``
      - startup
      - 10
-     - 14.2
+     - 15.2
      - 1.7
-   * - ``mudsense``
-     - line
-     - 10
-     - 9.7
-     - 1.1
-   * - ``mudsense``
-     - clamp
-     - 25
-     - 6.2
-     - 0.4
    * - ``mudsense``
      - headroom
      - 65
-     - 5.5
-     - 0.2
-   * - ``mudsense``
-     - iq
-     - 31
-     - 4.4
-     - 0.3
-   * - ``mudsense``
-     - step
-     - 5
-     - 2.6
+     - 12.8
      - 0.6
+   * - ``mudsense``
+     - short
+     - 10
+     - 10.6
+     - 1.1
+   * - ``mudsense``
+     - line
+     - 10
+     - 9.2
+     - 1.3
+   * - ``mudsense``
+     - ilimloop
+     - 20
+     - 8.7
+     - 1.6
+   * - ``mudsense``
+     - clamp
+     - 25
+     - 4.6
+     - 0.3
    * - ``mudsense``
      - release
      - 5
-     - 2.4
-     - 0.6
-   * - ``mudsense``
-     - model_mismatch
-     - 30
+     - 3.8
      - 1.3
+   * - ``mudsense``
+     - step
+     - 5
+     - 2.9
+     - 0.7
+   * - ``mudsense``
+     - iq
+     - 31
+     - 2.9
      - 0.1
    * - ``mudsense``
      - linereg
      - 5
-     - 1.0
-     - 0.3
+     - 1.8
+     - 0.7
    * - ``mudsense``
      - loop
      - 10
-     - 1.0
-     - 0.1
+     - 1.7
+     - 0.7
+   * - ``mudsense``
+     - ilim, fault ilim_sense_resistor_single
+     - 5
+     - 1.4
+     - 0.5
    * - ``mudsense``
      - model
      - 5
-     - 0.8
-     - 0.3
+     - 1.1
+     - 0.4
+   * - ``mudsense``
+     - model_mismatch
+     - 30
+     - 1.1
+     - 0.0
    * - ``mudsense``
      - model, fault cascode_diode_short
      - 5
-     - 0.8
-     - 0.2
+     - 0.9
+     - 0.3
    * - ``mudsense``
      - psrr
      - 5
-     - 0.7
-     - 0.2
+     - 0.9
+     - 0.5
    * - ``mudsense``
      - ccii
      - 70
@@ -1028,13 +1155,13 @@ table``).
    * - ``sense_core``
      - core
      - 5
-     - 0.6
-     - 0.2
+     - 0.4
+     - 0.1
    * - all
      -
-     - 495
-     - 175.7
-     - 9.4
+     - 625
+     - 226.3
+     - 10.2
 .. sim-time: end
 
 Every operating point of the whole circuit needs ngspice's gmin stepping,

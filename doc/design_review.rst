@@ -219,18 +219,18 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-3
      - No current limit: with VOUT held at 0 V through 1 Ohm the pass device carried 219 mA at tt and 342 mA at ff, 3.6 V, -40 C, while the sense read 4.3 and 17.7 mA.
      - serious
-     - Open: the current limit ldo_ilim of the mudsense architecture, Section 15, is not built yet.
-     - none yet
+     - ldo_ilim: a pass unit (XMR) with its gate on PG and its drain on VOUT, a source resistor (XRS) whose drop a common-gate comparator (XMA, XMB) holds against the bias current on 13.3 units of XRS, and a PMOS lift (XMP) on PG above the trip. In the signoff run ``mudsense`` of commit 68c6ae2 the output current with VOUT held through 1 Ohm at 0, 0.9 and 1.7 V reads 33.49 to 44.26 mA at the five corners and 30.63 to 51.03 mA in 30 samples each at tt, ss_hot and ff_cold, and VOUT is within 0.108 % at 22 mA. The planted fault ilim_sense_resistor_single (XRS one unit in place of four, 8.6 mA at tt) is caught by current_limit. Failure notes "Overload flag half on", "Regulation lost at 22 mA at 85 C" and "Sign-off over its wall time with the current limit". ``make crossings`` with the limit had not run to its end.
+     - rows current_limit, current_limit_mismatch and current_limit_22ma of the project; the [[fault]] ilim_sense_resistor_single.patch of the signoff run ``mudsense``
    * - R5-4
      - A short reads as no load: with 40 mA forced through the pass device VSNS fell from about 1 V at VOUT = 1.8 V to 0.25 to 0.44 V at 0.4 V and to 0 V at VOUT = 0, since X rises to VIN and the replica loses its drain voltage.
      - serious
-     - Open: the flag current into VSNS of the current limit (mudsense architecture, Section 15) is not built yet.
-     - none yet
+     - While the limit acts, a switched mirror (XMEN, XMFD, XMFO) sources at least 50 uA into VSNS. The test mux's PMOS on VSNS, whose drain junction in a well on VOUT would have carried the flag into a shorted output, is removed, and the NMOS alone carries VSNS. In the signoff run ``mudsense`` of commit 68c6ae2 the sense current at SNSRTN with the output held above the limit at 0 to 1.7 V reads 57.1 uA or more. Off at 85 C the mirror leaked 0.02 to 0.13 nA into VSNS in hand-run decks at ss_hot and ff_hot during the design; no row holds that figure.
+     - row overload_sense of the project; the rows test_mode and mux_* with the NMOS-only sense switch
    * - R5-5
      - Removing a short overshoots: the error amplifier sits at its low rail during the short, and on release 12 to 47 mA beyond the clamp's 13 mA charge 100 pF at 0.12 to 0.47 V/ns.
      - serious
-     - Open: the limit's pull of REFSS down to VFB (mudsense architecture, Section 15) is not built yet. The clamp loop is measured at 13 mA pushed, the current it sinks then (R5-2).
-     - none yet
+     - While the limit acts, XMRS and XRSW pull REFSS towards VFB, 170 mV above it in a short, and the native XMEC holds EAO about one threshold below PG, so VOUT returns on the soft start's ramp (failure notes "Relaxation of the limit at ss_cold" and "Overshoot when a short ends"). In the signoff run ``mudsense`` of commit 68c6ae2 a 1 Ohm short at 0.2 mA removed with 10 ns or 1 us edges overshoots 0.047 % at most and deviates 0.047 % at most from 50 us after the removal. The clamp's shunt sinks 10.9 to 33.1 mA during the recovery; ``signoff sim`` runs of the clamp testbench at each corner's peak current, outside the sign-off, read 70.7 to 76.5 degrees. No row holds the clamp at that current, because above about 15 mA at ss_cold and ss_hot a pushed current moves VOUT beyond the clamp's range.
+     - rows short_recovery and short_recovery_settle of the project at the five corners
    * - R5-6
      - Shutdown current is about four times the budget: ldo_start's VIN divider draws 3.6 to 4.2 uA at 3.6 V and ldo_ss's string across VREF 2.1 to 2.5 uA.
      - serious
@@ -244,23 +244,23 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-8
      - Drawing more blocks would undo the time budget: the extracted core already brought 298 transistors and 246 capacitors to every testbench, and the pass array and the error amplifier would add about 700 devices to each Newton iteration.
      - serious
-     - A budget of 240 CPU minutes of simulation and 30 minutes for any run. The whole-circuit testbenches simulate the sense core from its extraction with its parallel fingers merged (``make core-netlist``: 42 transistors in place of 279), about 45 % cheaper an iteration; the core's own configuration keeps Magic's unmerged extraction. Every operating point still needs gmin stepping, because the high-gain loops converge only from close to their solution; no nodeset held over the corners (failure note "Operating points that always need gmin stepping"). Where no stepping method finds a point, the fallback transient runs 200 us so that it ends past the power-up holds (failure note "Unsettled operating point at ss_hot"). The signoff runs of commit e7c7dcc, with the new rows in, took 102.9 CPU minutes with no run over 5.8 minutes, and ``.ci/run`` took 960 s on 8 cores, against 1589 s before. The runs of commit a618495, with two other simulations sharing the machine, took 175.7 CPU minutes with no run over 9.4 minutes, and ``.ci/run`` took 1530 s. The datasheet's verification summary gives each testbench's summed time. The merged devices draw their mismatch once for their summed area, so the samples of the fixed seed changed: the worst sense sample reads 2.92 % FS at tt and 3.34 % FS at ss_cold (sample 17), against 2.40 and 2.79 % FS before (limit 4).
+     - A budget of 240 CPU minutes of simulation and 30 minutes for any run. The whole-circuit testbenches simulate the sense core from its extraction with its parallel fingers merged (``make core-netlist``: 42 transistors in place of 279), about 45 % cheaper an iteration; the core's own configuration keeps Magic's unmerged extraction. Every operating point still needs gmin stepping, because the high-gain loops converge only from close to their solution; no nodeset held over the corners (failure note "Operating points that always need gmin stepping"). Where no stepping method finds a point, the fallback transient runs 200 us so that it ends past the power-up holds (failure note "Unsettled operating point at ss_hot"). The signoff runs of commit e7c7dcc, with the new rows in, took 102.9 CPU minutes with no run over 5.8 minutes, and ``.ci/run`` took 960 s on 8 cores, against 1589 s before. The runs of commit a618495, with two other simulations sharing the machine, took 175.7 CPU minutes with no run over 9.4 minutes, and ``.ci/run`` took 1530 s. With the current limit and its testbenches in, the runs of commit 68c6ae2 took 226.3 CPU minutes with no run over 10.2 minutes, and ``.ci/run`` took 1901 s, over the 30 minutes; that stands open in signoff/pending as ci_wall_time (failure note "Sign-off over its wall time with the current limit"). The datasheet's verification summary gives each testbench's summed time. The merged devices draw their mismatch once for their summed area, so the samples of the fixed seed changed: the worst sense sample reads 2.92 % FS at tt and 3.34 % FS at ss_cold (sample 17), against 2.40 and 2.79 % FS before (limit 4).
      - the datasheet's table of simulation time from the signoff runs (``tools/sim_time.py``); the CI wall time printed by ``.ci/run``
    * - R5-9
      - A current sink above the limit has no operating point with VOUT between 0 and 1.7 V, so VOUT goes below 0 V until junctions carry the difference.
      - minor
-     - Open: the limit loop's testbench with resistive holds (mudsense architecture, Section 15) is not built yet.
-     - none yet
+     - The limit's testbenches hold VOUT through 1 Ohm by a source: ilim reads the holds on a ramp of 10 mV/us from 0 to 1.75 V, and ilimloop cuts the loop at a link between the lift and PG (XRL) at the holds of 0, 0.9 and 1.7 V and at the knee, where a load resistor bisected from the 1.7 V limit current leaves 0.1 % of the buffer's sink in the error amplifier's follower. In the signoff run ``mudsense`` of commit 68c6ae2 the limit loop keeps 65.6 degrees or more (ff_cold, 0 V), crossing over at 0.9 to 1.7 MHz.
+     - row limit_phase_margin of the project at the five corners
    * - R5-10
      - The sheet corner does not cancel in a VREF/R threshold: the bias spans 8.7 to 11.6 uA over the five corners.
      - minor
-     - Open: the limit's nominal near 38 mA and its mismatch runs at ss_hot and ff_cold (mudsense architecture, Section 15) are not built yet.
-     - none yet
+     - The limit's nominal is 38.1 mA at tt, with 33.5 to 44.3 mA over the five corners, where the bias follows the sheet resistance. In the signoff run ``mudsense`` of commit 68c6ae2 the 30 samples read 34.67 to 43.21 mA at tt, down to 30.63 mA at ss_hot and up to 51.03 mA at ff_cold.
+     - row current_limit_mismatch of the project (30 samples at tt, ss_hot and ff_cold)
    * - R5-11
      - A full pass unit as limit replica takes 1/501 of the output current, 0.2 % FS at full load, and a resistor in its source moves its Vgs.
      - minor
-     - Open: the limit replica (mudsense architecture, Section 15) is not built yet.
-     - none yet
+     - One full pass unit is the limit replica, for its match. The drop on XRS makes it carry 1/557 to 1/583 of the output current, which the sense reads as missing. In the signoff run ``mudsense`` of commit 68c6ae2 the sense rows hold with it in place: sense_untrimmed reads 0.1926 % FS at worst (ss_cold), sense_mismatch 2.468 % FS (tt sample 30) and sense_mismatch_corners 2.633 % FS (ss_cold sample 30), against 2 and 4 % FS.
+     - rows sense_typical, sense_untrimmed, sense_mismatch and sense_mismatch_corners with ldo_ilim in the circuit
    * - R5-12
      - An EN tolerant only up to VIN fails when EN is up before VIN, and a receiver at 1.2 V may draw crowbar current.
      - minor

@@ -24,7 +24,11 @@ headroom is 21.7 mV in sample 23 at ss_cold. Commit 5a0dc26 added two
 devices to the clamp, which moves the draws once more: in the signoff run
 of commit a618495 the worst sense sample is sample 28, with 2.01 % FS at tt
 and 2.29 % FS at ss_cold, and the least headroom is 21.9 mV in sample 14
-at ss_cold. The split by cause below was not run again on those samples.
+at ss_cold. The current limit added its own devices in commit 2e1b452, and
+in the signoff run of commit 68c6ae2 the worst sense sample is sample 30,
+with 2.47 % FS at tt and 2.63 % FS at ss_cold, and the least headroom is
+24.4 mV in sample 15 at ss_cold. The split by cause below was not run again
+on those samples.
 
 1. Sense error
 ==============

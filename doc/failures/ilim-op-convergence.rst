@@ -1,0 +1,49 @@
+Sign-off over its wall time with the current limit
+==================================================
+
+``.ci/run`` on a clean clone of commit 68c6ae2, the first with the current
+limit, its three testbenches and its mismatch row, passed both
+configurations but took 1901 s on 8 cores, against 30 minutes, and its
+runs summed to 226.3 CPU minutes against 240. The same run of commit
+a618495, without the limit, took 1530 s and 175.7 CPU minutes with two
+other simulations sharing the machine.
+
+Two causes were found.
+
+- The limit's own testbenches add about 39 CPU minutes: ilim 19.5 with
+  its 90 mismatch samples, short 10.6 and ilimloop 8.7.
+- ldo_ilim makes operating points at ss_cold fail every stepping method,
+  so they fall back to the 200 us transient. Such a fallback came in 24 of
+  the 65 headroom runs, 25 of the 95 sense runs and 8 of the 105 reg runs;
+  the headroom testbench went from 5.5 to 12.8 CPU minutes. At ss_cold the
+  headroom deck solved by true gmin stepping in 4 s without ldo_ilim, and
+  needed the transient fallback (23 s) with it. With either the lift
+  (XMP and its link) or the REFSS pull-down (XMRS, XRSW) taken out by hand,
+  true gmin stepping solved it again. Nodesets on the limit's own nodes at
+  their regulating values did not help. Newton starts from 0 V, where the
+  PMOS lift and the flag's enable are fully on, so the limit starts in its
+  acting state, and its two paths into the regulation loop (PG, and REFSS
+  through the error amplifier) hold the stepping in that basin. With the
+lift XMP narrowed by hand from W = 10 um to 2, 3 or 4 um, true gmin
+stepping solved the same deck; at 6 um it did not. A lift that strong can
+turn the pass device off while the testbench's ideal current sink pulls
+VOUT below ground, which is the state that the stepping does not leave.
+Narrowing XMP alone was not kept: it sits at the edge of what converges,
+and XMP must still lift PG against the buffer's 93 uA sink at ff_cold, which
+was not run again at those widths.
+
+The short testbench now takes steps of up to 50 ns in place of 10 ns, with
+its figures unchanged to four digits at tt, ss_hot and ff_cold (commit
+1bdff5b); that saves about 6 CPU minutes. The convergence is not mended
+yet, and the wall time stays listed open in signoff/pending. A limit whose
+acting state is not the all-zero one (an NMOS-driven lift, or an enable
+held off by a DC path at 0 V) is the next step, and the enable of the
+mudsense architecture, Section 15, adds testbenches of its own to the same
+budget.
+
+Figures: the CI run of commit 68c6ae2 (``tools/sim_time.py`` on its run
+folders), the CI run of commit a618495, and hand reruns of the headroom
+deck at ss_cold from the first of those runs, schematic with the sense
+core extracted. This machine also runs the same testbench slower than the
+machine of the run of commit e7c7dcc did (102.9 CPU minutes then for the
+circuit without the limit).
