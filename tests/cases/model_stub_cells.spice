@@ -21,7 +21,7 @@
 .ends ldo_ilim
 .subckt sense_core VIN VSS VOUT PG ISNS VSNS SNSRTN IB STARTUP
 .ends sense_core
-.subckt testmux VOUT VSS VSNS ATEST SEL SELB
+.subckt testmux VOUT VSS VSNS ATEST SNS_N SNS_P GND_N GND_P
 .ends testmux
-.subckt test_drv VOUT VSS TEST SEL SELB
+.subckt test_drv VOUT VSS TEST RSTN SENSE_ON GROUND_ON SNS_N SNS_P GND_N GND_P
 .ends test_drv
