@@ -28,9 +28,20 @@ lift XMP narrowed by hand from W = 10 um to 2, 3 or 4 um, true gmin
 stepping solved the same deck; at 6 um it did not. A lift that strong can
 turn the pass device off while the testbench's ideal current sink pulls
 VOUT below ground, which is the state that the stepping does not leave.
-Narrowing XMP alone was not kept: it sits at the edge of what converges,
-and XMP must still lift PG against the buffer's 93 uA sink at ff_cold, which
-was not run again at those widths.
+Two trials were run through ``signoff sim`` in scratch clones: XMP at L = 2
+um, and XMP with one 3.1 kOhm res_high_po unit in its source. Both removed
+the fallback from the headroom testbench at ss_cold and from the ilim
+testbench at ss_cold, ss_hot and ff_cold, and kept the limit's DC rows and
+the short rows at those corners (34.5 to 44.9 mA). Neither was kept. At
+ff_cold the ilimloop testbench then printed margins of 411 to 416 degrees
+at the three holds: below crossover the loop's phase passes -180 degrees
+while its gain is still high, and the testbench reads the wrapped phase at
+crossover without undoing the turn, so the loop is only conditionally
+stable there. The knee's margin fell to 60.4 and 57.3 degrees. The lift's
+strength sets the damping of the pole pair near 15 to 20 kHz that already
+dips the phase to -171 degrees with XMP at 10/1, so the fix has to damp that
+pair as well, and the ilimloop testbench has to fail a phase that passes
+-180 degrees below crossover.
 
 The short testbench now takes steps of up to 50 ns in place of 10 ns, with
 its figures unchanged to four digits at tt, ss_hot and ff_cold (commit
