@@ -155,8 +155,12 @@ let count   = length(tdb)
 let least   = 999
 let cross   = 0
 let gmargin = 999
+let lowest  = 999
 let k       = 0
 while k < count - 1
+  if tdb[k] > 0 & tph[k] < lowest
+    let lowest = tph[k]
+  end
   if tdb[k] > 0 & tdb[k+1] <= 0
     let part  = tdb[k]/(tdb[k] - tdb[k+1])
     let phase = tph[k] + part*(tph[k+1] - tph[k])
@@ -177,6 +181,13 @@ end
 
 * A loop whose gain never reaches 0 dB fails as well. At the holds and at
 * the knee the limit sets the output current, so its loop must have gain.
+* A phase that passes -180 degrees while the gain is still above 0 dB
+* leaves the loop only conditionally stable, and the run fails, as does a
+* margin over 180 degrees, which only a wrapped phase can give.
+echo "phase_low_deg = $&lowest"
+if lowest <= -180 | least > 180
+  let valid = 0
+end
 if valid > 0 & cross > 0
   let pm  = least
   let ugf = cross/1e6

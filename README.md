@@ -249,7 +249,7 @@ source from SNSRTN to VSS.
 | linereg | operating points at VIN of 2.4 and 3.6 V, at 0.2 and 20 mA, at every corner whatever its vdd | change_pct, VOUT's change in % of 1.8 V at the worse load, row line_regulation of the project |
 | clamp | 0.2 mA of load and 0.1, 0.26, 0.5, 5 or 13 mA pushed into VOUT, Tian's injection at the link between the clamp's gate node and the shunt gate | pm_deg, clamp_phase_margin, a row of the project; ugf_mhz, gm_db, shunt_ma printed |
 | ilim | 22 mA of load, one operating point; then VOUT held through 1 Ohm by a source that holds 0 V for 20 us and rises at 10 mV/us to 1.75 V, each hold read as the ramp passes it | vout_22ma_err_pct (row current_limit_22ma); limit_ma at 0, 0.9 and 1.7 V (row current_limit, and with 30 mismatch samples at tt, ss_hot and ff_cold, current_limit_mismatch); overload_sense_ua, the least sense current at 0, 0.4, 0.8, 1.2 and 1.7 V (row overload_sense) |
-| ilimloop | VOUT held through 1 Ohm at 0, 0.9 and 1.7 V, and at the knee (`hold` of 1.8), where a load resistor bisected from the 1.7 V limit current leaves 0.1 % of the buffer's sink in the error amplifier's follower; Tian's injection at the link between the lift's drain and PG | pm_deg, row limit_phase_margin of the project; ugf_mhz, dc_gain_db, vout_v, iout_ma and the knee's load printed |
+| ilimloop | VOUT held through 1 Ohm at 0, 0.9 and 1.7 V, and at the knee (`hold` of 1.8), where a load resistor bisected from the 1.7 V limit current leaves 0.1 % of the buffer's sink in the error amplifier's follower; Tian's injection at the link between the lift's drain and PG | pm_deg, row limit_phase_margin of the project, failed where the phase passes -180 degrees with gain above 0 dB; ugf_mhz, dc_gain_db, phase_low_deg (the least phase with gain), vout_v, iout_ma and the knee's load printed |
 | short | 0.2 mA of load; a 1 Ohm short applied at 5 us, held 30 us and removed with 10 ns or 1 us edges (`edge`), 80 us of recovery | overshoot_pct (row short_recovery) and dev_50us_pct from 50 us after the removal (row short_recovery_settle); settle_us, the output and sense currents during the short and the clamp shunt's peak current printed |
 | iq | 100 us transient at 0.2 mA | iq_ua; with 30 mismatch samples at tt, iq_mismatch, a row of the project |
 | headroom | a command bench (`python3 -m mudsense.headroom`) that writes its deck from `benches/headroom.sp`: at 2.4 V (ss_cold, ss_hot) with VOUT 3% low at 20 mA, above 3 V (tt, ff_cold, ff_hot) at 0.2 mA. It finds each listed device of the sense core by its drain, gate and source nets, so that it reads the extracted core too, and prints a failing figure when one is missing | min_margin_mv, devices_listed, devices_read; rows headroom (25 mV at the five corners) and, with 30 mismatch samples at ss_cold and ff_hot, headroom_mismatch (10 mV) of the project |
