@@ -1209,7 +1209,8 @@ Outside the sign-off, ``make crossings`` ran each block's shortest testbench
 at the 18 crossings of the corners (skewed processes, both supply ends,
 each process with the other resistor corner) on commit 5a0dc26, before
 the current limit came in: all 198 runs met every row (Crossings record,
-section 1). There the error amplifier keeps 41.6 mV of headroom or more, VOUT moves 0.076 % or less from 2.4 to 3.6 V, the clamp loop keeps
+section 1). There the error amplifier keeps 41.6 mV of headroom or more,
+VOUT moves 0.076 % or less from 2.4 to 3.6 V, the clamp loop keeps
 47.6 degrees or more from 0.1 to 13 mA pushed (least at ss, 2.4 V, 85 C
 with low resistors and 0.26 mA), the release overshoots 4.57 % at most and
 a step from 0.2 mA undershoots 238 mV at most. The crossings with the
