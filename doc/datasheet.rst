@@ -1213,8 +1213,14 @@ section 1). There the error amplifier keeps 41.6 mV of headroom or more,
 VOUT moves 0.076 % or less from 2.4 to 3.6 V, the clamp loop keeps
 47.6 degrees or more from 0.1 to 13 mA pushed (least at ss, 2.4 V, 85 C
 with low resistors and 0.26 mA), the release overshoots 4.57 % at most and
-a step from 0.2 mA undershoots 238 mV at most. The crossings with the
-limit and its three testbenches have not run to their end yet.
+a step from 0.2 mA undershoots 238 mV at most. On commit 1bdff5b, with
+the limit and its three testbenches, 248 of 252 runs met. The limit holds
+33.98 to 43.59 mA there, the flag gives 59.4 uA or more, and a short's
+removal overshoots 0.097 % at most. The four misses are the limit loop's
+margin at ff, sf and ss (low resistors) at 2.4 V and 85 C, where the knee
+is not found near the pass device's dropout, and at fs, 3.6 V, -40 C, where
+the loop is only conditionally stable (failure note "Limit loop at four
+crossings"). They stay listed in signoff/pending.
 
 Not run: the crossings with mismatch, the line testbench with mismatch, the
 controller's layout versus its netlist (LVS) and DRC of its GDS outside the

@@ -126,6 +126,23 @@ def test_measure_that_may_fail_reads_none(tmp_path):
     assert run["points"][0]["figures"] == [["f180", "none"], ["t180", "none"], ["pm_deg", "75.5"]]
 
 
+def test_figure_printed_more_than_once_keeps_its_range(tmp_path):
+    run = collect_one_log(tmp_path, "ilim",
+                          "ilim ss_cold_3v6: limit_ma=34.796..35.16, vout_22ma_err_pct=0.086707\n"
+                          "row current_limit, met on the schematic: 34.796 mA (at least 25, at most 60) "
+                          "at ss_cold_3v6; 3 values from 34.796 to 35.16\n")
+    assert run["status"] == "met"
+    assert run["points"][0]["figures"] == [["limit_ma", "34.796..35.16"], ["vout_22ma_err_pct", "0.086707"]]
+
+
+def test_broken_range_fails_the_run(tmp_path):
+    run = collect_one_log(tmp_path, "ilim",
+                          "ilim ss_cold_3v6: limit_ma=34.796..35.16..36\n"
+                          "row current_limit, met on the schematic: 34.796 mA (at least 25, at most 60) "
+                          "at ss_cold_3v6\n")
+    assert run["status"] == "failed"
+
+
 def test_word_in_place_of_a_figure_fails_the_run(tmp_path):
     run = collect_one_log(tmp_path, "clamp",
                           "clamp ss_cold_3v6 push=13m: pm_deg=75.5, t180=unknown\n"

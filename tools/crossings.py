@@ -110,15 +110,19 @@ def parse_figures(text):
     """Figures of one point, or None for a line that is not all figures.
 
     signoff prints 'none' for a measure that its bench lists in may_fail,
-    which the datasheet shows as such."""
+    which the datasheet shows as such, and LOW..HIGH for a figure that a
+    bench prints more than once in a run."""
     figures = []
     for piece in text.split(", "):
         match = FIGURE.match(piece)
         if not match:
             return None
         if match["value"] != "none":
+            ends = match["value"].split("..")
+            if len(ends) > 2:
+                return None
             try:
-                float(match["value"])
+                [float(end) for end in ends]
             except ValueError:
                 return None
         figures.append([match["name"], match["value"]])
