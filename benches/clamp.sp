@@ -121,9 +121,6 @@ let t180 = 0
 meas ac f180 when tph=-180 fall=1
 meas ac t180 find tdb when tph=-180 fall=1
 
-let pm     = -999
-let ugf    = -1
-let gm     = -999
 let dcgain = tdb[0]
 if valid > 0 & fugf > 0
   let pm  = 180 + phugf
