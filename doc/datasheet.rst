@@ -904,7 +904,8 @@ with the load, so it is mostly gain error, which the trim removes.
 
 The trim does not hold over temperature. The res_high_po body moves the
 sense resistor by about 460 ppm/K, so a trim taken at 27 C leaves about
-3.1 % FS at -40 and 85 C (stretch row temperature_trim, unmet). The sense
+2.6 % FS at -40 C and 3.1 % FS at 85 C in the model at tt (stretch row
+temperature_trim, unmet). The sense
 current itself moves by about 0.02 % over the range, so a trim at the
 temperature of use, or a correction by the coefficient below, is needed.
 The design note *Sense voltage over temperature* holds the analysis and the
