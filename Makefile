@@ -8,7 +8,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff table plots layout core-netlist flow ctl-netlist test pytest signoff-test headroom logic profiles crossings crossing-runs clean
+.PHONY: all signoff table plots layout core-netlist flow ctl-netlist test pytest signoff-test headroom logic profiles mismatch-unmerged crossings crossing-runs clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -119,6 +119,22 @@ profiles: $(VENV)/.stamp core-netlist
 	rm -rf build/profiles
 	signoff sim signoff/mudsense.toml model --corner tt --samples 0 -j 1 --out $(PROFILE_RUN)
 	$(PYTHON) -m model.profiles $(PROFILE_RUN)/spec/model/tt/command.log build/profiles/results.txt doc/profiles.rst
+
+# The sense error's mismatch run at ff_cold with the core's unmerged
+# extraction, where each finger draws its own mismatch. The configuration is
+# the sign-off's with that netlist in place of the merged one.
+UNMERGED_RUN  := build/unmerged
+UNMERGED_JOBS ?= 4
+
+mismatch-unmerged: $(VENV)/.stamp core-netlist
+	rm -rf $(UNMERGED_RUN)
+	mkdir -p $(UNMERGED_RUN)
+	sed 's|build/extracted/sense_core_merged.spice|build/extracted/sense_core.spice|' signoff/mudsense.toml \
+	    > $(UNMERGED_RUN)/mudsense.toml
+	grep -q '^extracted *= *"build/extracted/sense_core.spice"' $(UNMERGED_RUN)/mudsense.toml
+	signoff sim $(UNMERGED_RUN)/mudsense.toml sense --corner ff_cold --samples 30 -j $(UNMERGED_JOBS) \
+	    --out $(UNMERGED_RUN)/run | tee $(UNMERGED_RUN)/sim.log
+	$(PYTHON) tools/sample_stats.py $(UNMERGED_RUN)/run/spec/values.csv sense_mismatch | tee $(UNMERGED_RUN)/stats.txt
 
 # each block's shortest bench at the crossings of the corners, CROSSING_JOBS at a time
 CROSSING_CONFIG  := crossings/crossings.toml

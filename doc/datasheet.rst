@@ -944,9 +944,10 @@ sign-off, with the two-point trim on its output:
 
 The sense core (replica, conveyor and sense resistor) is drawn in Magic
 from the kit's device generators by ``layout/sense_core.tcl``. The three
-PMOS mirror halves with their cascodes, and the follower with the X diode,
-are placed in common centroid, the sink units interleaved, the replica among
-dummies of its own size, and the resistor as matched units with dummies.
+PMOS mirror halves with their cascodes, the follower with the X diode, and
+the sink's three degeneration resistors are placed in common centroid, the
+sink units interleaved, the replica among dummies of its own size, and the
+sense resistor as matched units with dummies.
 
 .. list-table::
    :header-rows: 1
@@ -959,7 +960,7 @@ dummies of its own size, and the resistor as matched units with dummies.
      - 376.96 by 359.22 um, 135,410 um2
      - signoff run ``sense_core``, from the GDS
    * - Extracted capacitance of the core
-     - 11.85 pF, 6.97 pF of it between VIN and VSS
+     - 10.77 pF, 6.19 pF of it between VIN and VSS
      - signoff run ``sense_core``, Magic, capacitance only
    * - Controller block
      - 60 by 60 um, 3,600 um2
@@ -1194,10 +1195,10 @@ project, and each must make its row fail.
      - the pass device at L = 1.8 um while the replica keeps 2 um
      - row sense_typical
    * - cascode_diode_short
-     - the conveyor's cascode diode at L = 0.8 um instead of 8 um, in the schematic and the layout; the Z mirror leaves saturation near 6.6 mA and the transfer bends
+     - the conveyor's cascode diode at L = 0.8 um instead of 12 um, in the schematic and the layout; the Z mirror leaves saturation near 10.5 mA at tt and the transfer bends
      - row model_agreement, through the model's fit
    * - mirror_unit_crossed
-     - the last input unit of the Z mirror's middle group strapped to the Z drain in the layout, so the halves have 22 and 26 fingers
+     - the sixth drain pair of the mirror's slot list strapped to the Z drain in the layout, so the input half has 8 fingers and the Z half 16
      - LVS of the signoff run ``sense_core``
    * - test_sync_one_stage
      - the sequencer reads TEST from the first synchroniser stage

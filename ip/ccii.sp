@@ -24,7 +24,7 @@ XMB2  PBIAS  PBIAS  VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=16 W=56  nf=1 ad=
 
 * PMOS cascode gate
 XMB3  PCAS   IB     VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 L=8  W=5   nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58 mult=1  m=1  $ 2.5 uA
-XMB4  PCAS   PCAS   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=8  W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58  ps=9.58  mult=1  m=1  $ narrow, so each PMOS under a cascode stays saturated
+XMB4  PCAS   PCAS   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=12 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58  ps=9.58  mult=1  m=1  $ narrow and long, PCAS low enough for the mirror's 0.3 V Vdsat
 
 * NMOS cascode gate
 XMB5  NCAS   PBIAS  VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=16 W=56  nf=1 ad=16.24 as=16.24 pd=112.6 ps=112.6 mult=1  m=1  $ one J unit, 2.5 uA
@@ -59,28 +59,38 @@ XMY   FOLLOW Y      SHARED VSS  sky130_fd_pr__nfet_05v0_nvt  L=4  W=40  nf=1 ad=
 * Sink and its copy
 * ------------------------------------------------------------------------------
 
-* Degeneration lowers the loop gain at 20 mA and the sink's mismatch. Wide
-* units keep the resistors' own mismatch near 0.1 %.
-XMS1  SINKMID CTRL  DEG1   VSS  sky130_fd_pr__nfet_g5v0d10v5 L=8  W=40  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58 mult=2  m=2  $ sink unit, L of 8 for matching
-XRS1  DEG1   VSS    VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
+* Degeneration lowers the loop gain at 20 mA and the sink's mismatch. The
+* copy's error counts twice in the sense gain, so each resistor is two
+* strings of two wide units in parallel, for 0.05 % mismatch.
+XMS1  SINKMID CTRL  DEG1   VSS  sky130_fd_pr__nfet_g5v0d10v5 L=8  W=40  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58 mult=4  m=4  $ sink unit, 1280 um2 for matching
+XRS1A DEG1   DEG1A  VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
+XRS1B DEG1A  VSS    VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
+XRS1C DEG1   DEG1B  VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
+XRS1D DEG1B  VSS    VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
 XMSC1 SHARED NCAS   SINKMID VSS sky130_fd_pr__nfet_g5v0d10v5 L=2  W=20  nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=2  m=2  $ short cascode, keeps its pole clear of the loop
-XMS2  SINKMID CTRL  DEG2   VSS  sky130_fd_pr__nfet_g5v0d10v5 L=8  W=40  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58 mult=2  m=2  $ sink unit
-XRS2  DEG2   VSS    VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
+XMS2  SINKMID CTRL  DEG2   VSS  sky130_fd_pr__nfet_g5v0d10v5 L=8  W=40  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58 mult=4  m=4  $ sink unit
+XRS2A DEG2   DEG2A  VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
+XRS2B DEG2A  VSS    VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
+XRS2C DEG2   DEG2B  VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
+XRS2D DEG2B  VSS    VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
 XMSC2 SHARED NCAS   SINKMID VSS sky130_fd_pr__nfet_g5v0d10v5 L=2  W=20  nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=2  m=2  $ as XMSC1
-XMK   COPYMID CTRL  DEGK   VSS  sky130_fd_pr__nfet_g5v0d10v5 L=8  W=40  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58 mult=2  m=2  $ third unit, half of the sink current
-XRSK  DEGK   VSS    VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
+XMK   COPYMID CTRL  DEGK   VSS  sky130_fd_pr__nfet_g5v0d10v5 L=8  W=40  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58 mult=4  m=4  $ third unit, half of the sink current
+XRSKA DEGK   DEGKA  VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
+XRSKB DEGKA  VSS    VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
+XRSKC DEGK   DEGKB  VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
+XRSKD DEGKB  VSS    VSS  sky130_fd_pr__res_high_po w=5.73 l=68.7 mult=1 m=1
 XMKC  COPY   NCAS   COPYMID VSS sky130_fd_pr__nfet_g5v0d10v5 L=2  W=20  nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=2  m=2  $ as XMSC1, equal Vds under XMK
 
 * ------------------------------------------------------------------------------
 * Replica current mirror
 * ------------------------------------------------------------------------------
 
-XMPI  INMID  COPY   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=8  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=24 m=24 $ input, 0.15 V Vdsat at 40 uA and 0.3 % mismatch
-XMPIC COPY   PCAS   INMID  VIN  sky130_fd_pr__pfet_g5v0d10v5 L=8  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=24 m=24 $ wide, small Vsg at 40 uA
-XMPZ  ZMID   COPY   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=8  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=24 m=24 $ Z output, matched to XMPI
-XMPZC Z      PCAS   ZMID   VIN  sky130_fd_pr__pfet_g5v0d10v5 L=8  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=24 m=24 $ as XMPIC
-XMPD  DMID   COPY   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=8  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=24 m=24 $ follower feed, matched to XMPI
-XMPDC FOLLOW PCAS   DMID   VIN  sky130_fd_pr__pfet_g5v0d10v5 L=8  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=24 m=24 $ as XMPIC
+XMPI  INMID  COPY   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=16 W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=12 m=12 $ input, 0.3 V Vdsat at 40 uA halves gm/I against L = 8
+XMPIC COPY   PCAS   INMID  VIN  sky130_fd_pr__pfet_g5v0d10v5 L=4  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=24 m=24 $ wide and short, small Vsg under the mirror's Vdsat
+XMPZ  ZMID   COPY   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=16 W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=12 m=12 $ Z output, matched to XMPI
+XMPZC Z      PCAS   ZMID   VIN  sky130_fd_pr__pfet_g5v0d10v5 L=4  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=24 m=24 $ as XMPIC
+XMPD  DMID   COPY   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=16 W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=12 m=12 $ follower feed, matched to XMPI
+XMPDC FOLLOW PCAS   DMID   VIN  sky130_fd_pr__pfet_g5v0d10v5 L=4  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=24 m=24 $ as XMPIC
 
 * ------------------------------------------------------------------------------
 * Folded regulation

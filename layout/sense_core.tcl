@@ -302,7 +302,7 @@ foreach row {k1 k2} {
     # contact, clear of the dummies' gates.
     if {$row eq "k1"} {
         set x_b4 $x
-        set size [draw_mos b4 pfet_g5v0d10v5 4.5 8 $x $y_k1 {PCAS VIN} PCAS]
+        set size [draw_mos b4 pfet_g5v0d10v5 4.5 12 $x $y_k1 {PCAS VIN} PCAS]
         set x [expr {$x + [lindex $size 0]}]
         set x_rep $x
         set size [draw_mos replica pfet_g5v0d10v5 12 2 $x $y_k1 {VIN VIN X X} {VIN bottom:PG X} 1]
@@ -313,7 +313,7 @@ foreach row {k1 k2} {
         set y_rep_high [lindex $size 3]
 
         draw_strap PCAS [row_at k1 1.0] [expr {$x_b4 + 0.4}] [expr {$x_b4 + 6}]
-        draw_strap PCAS [row_pad k1 4.5] [expr {$x_b4 + 0.4}] [expr {$x_b4 + 6}]
+        draw_strap PCAS [row_pad k1 4.5] [expr {$x_b4 + 0.4}] [expr {$x_b4 + 7.5}]
         draw_strap VIN  [row_at k1 3.2] [expr {$x_b4 + 0.4}] $rise(VIN)
         draw_strap PG   [expr {$y_rep_low - 0.32}] $x_rep $x_rep_end
         draw_strap X    [row_at k1 9.5] 0 $x_rep_end
@@ -335,7 +335,7 @@ draw_run NBIAS [row_at k1 13.5] $x_cascodes_end $rise(NBIAS)
 draw_run NBIAS [row_at k2 13.5] $x_cascodes_end $rise(NBIAS)
 
 # The fold PMOS share a well at Y, apart from the VIN well.
-set x_fold 330.0
+set x_fold 334.0
 set size [draw_mos fb pfet_g5v0d10v5 20 2 $x_fold $y_k1 {FOLD Y} FOLD]
 set x_f [expr {$x_fold + [lindex $size 0]}]
 set size [draw_mos f pfet_g5v0d10v5 20 2 $x_f $y_k1 {CTRL FOLLOW CTRL} FOLD]
@@ -353,21 +353,19 @@ draw_riser Y    [expr {$x_fold_end - 1.0}] [list $y_k1 [row_at k1 17.5]]
 # ------------------------------------------------------------------------------
 # Mirror rows
 # ------------------------------------------------------------------------------
-# The three halves share VIN and the gate COPY. Drain pairs run I Z D D Z I,
-# three times a row, so every half has the row's centroid.
+# The three halves share VIN and the gate COPY. Each row holds three drain
+# pairs of every half, and the upper row runs in the reverse order of the
+# lower one, so the halves share one centroid.
 
-set slots {
-    INMID ZMID DMID DMID ZMID INMID
-    INMID ZMID DMID DMID ZMID INMID
-    INMID ZMID DMID DMID ZMID INMID
-}
-set stripes {VIN VIN}
-foreach slot $slots {lappend stripes $slot VIN}
-lappend stripes VIN
+set mirror_slots {INMID ZMID DMID DMID ZMID INMID INMID ZMID DMID}
 
 foreach row {m1 m2} {
-    set gates [concat VIN [lrepeat 36 COPY] VIN]
-    set size [draw_mos mirror_$row pfet_g5v0d10v5 25 8 0 [set y_$row] $stripes $gates]
+    set slots [expr {$row eq "m1" ? $mirror_slots : [lreverse $mirror_slots]}]
+    set stripes {VIN VIN}
+    foreach slot $slots {lappend stripes $slot VIN}
+    lappend stripes VIN
+    set gates [concat VIN [lrepeat 18 COPY] VIN]
+    set size [draw_mos mirror_$row pfet_g5v0d10v5 25 16 0 [set y_$row] $stripes $gates]
     set x_m_end [lindex $size 0]
     draw_ring VIN [set y_$row] 0 $x_m_end
     draw_strap VIN   [row_at $row 3]  0 $x_m_end
@@ -380,7 +378,13 @@ foreach row {m1 m2} {
 # ------------------------------------------------------------------------------
 # Mirror cascode rows
 # ------------------------------------------------------------------------------
-# One finger pair a device, in the mirror's order.
+# One finger pair a device, the three cascodes in turn.
+
+set slots {
+    INMID ZMID DMID DMID ZMID INMID
+    INMID ZMID DMID DMID ZMID INMID
+    INMID ZMID DMID DMID ZMID INMID
+}
 
 foreach row {c1 c2} {
     set x 0.0
@@ -391,7 +395,7 @@ foreach row {c1 c2} {
             ZMID  {set stripes {ISNS ZMID ISNS}}
             DMID  {set stripes {FOLLOW DMID FOLLOW}}
         }
-        set size [draw_mos casc_${row}_$index pfet_g5v0d10v5 25 8 $x [set y_$row] $stripes PCAS]
+        set size [draw_mos casc_${row}_$index pfet_g5v0d10v5 25 4 $x [set y_$row] $stripes PCAS]
         set x [expr {$x + [lindex $size 0]}]
         incr index
     }
@@ -481,8 +485,9 @@ draw_wire metal1 NCAS [expr {$b6_drain - 0.145}] [expr {[row_pad f 1 0] - 0.15}]
 # ------------------------------------------------------------------------------
 # Sink rows
 # ------------------------------------------------------------------------------
-# Sink units S1 S2, K K, S2 S1 on their own degeneration nodes, then the
-# NBIAS bank: mirror diode, CTRL fold source and FOLD source on one source.
+# Sink units S1 S2, K K, S2 S1 twice on their own degeneration nodes, then
+# the NBIAS bank: mirror diode, CTRL fold source and FOLD source on one
+# source.
 
 foreach row {s1 s2} {
     set x 0.0
@@ -490,6 +495,9 @@ foreach row {s1 s2} {
         sink_a {DEG1 SINKMID DEG2}
         sink_k {DEGK COPYMID DEGK}
         sink_b {DEG2 SINKMID DEG1}
+        sink_c {DEG1 SINKMID DEG2}
+        sink_l {DEGK COPYMID DEGK}
+        sink_d {DEG2 SINKMID DEG1}
     } {
         set size [draw_mos ${name}_$row nfet_g5v0d10v5 20 8 $x [set y_$row] $stripes CTRL]
         set x [expr {$x + [lindex $size 0] + $gap_n}]
@@ -517,34 +525,46 @@ foreach row {s1 s2} {
 # ------------------------------------------------------------------------------
 # Passives
 # ------------------------------------------------------------------------------
-# Degeneration resistors DEG1 DEGK DEG2 between dummies, the compensation
-# capacitor as five MIM units, the sense resistor's four units between
-# dummies, and the NCAS bias resistor between dummies. Every dummy has both
-# ends at VSS, and every resistor body is the substrate, VSS.
+# Degeneration resistors as pairs of units in series, each joined at the
+# bottom, in the order A K B B K A between dummies, so DEG1 (A), DEGK (K)
+# and DEG2 (B) share one centroid. Then the compensation capacitor as five
+# MIM units, the sense resistor's four units between dummies, and the NCAS
+# bias resistor between dummies. Every dummy has both ends at VSS, and every
+# resistor body is the substrate, VSS.
 
 set y_a 2.0
 
 box [to_um 0] [to_um $y_a] [to_um 0] [to_um $y_a]
-magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 degeneration l 68.7 nx 5 guard 1
-set cx 15.85
+magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 degeneration l 68.7 nx 14 guard 1
+set x_deg_end 87.59
+set cx [expr {$x_deg_end / 2.0}]
 set cy [expr {$y_a + 36.995}]
 set deg_top [expr {$cy + 35.35}]
 set deg_bottom [expr {$cy - 35.35}]
-foreach index {0 1 2 3 4} net {VSS DEG1 DEGK DEG2 VSS} {
-    set x [expr {$cx + ($index - 2) * 6.21}]
-    draw_via via1 $net $x $deg_top
-    draw_via via1 VSS $x $deg_bottom
-    if {$net eq "VSS"} {
+set strap_offset {DEG1 2 DEG2 5 DEGK 8}
+foreach index {0 1 2 3 4 5 6 7 8 9 10 11 12 13} \
+        top    {VSS DEG1 VSS DEGK VSS VSS DEG2 DEG2 VSS VSS DEGK VSS DEG1 VSS} \
+        bottom {VSS MA1 MA1 MK1 MK1 MB1 MB1 MB2 MB2 MK2 MK2 MA2 MA2 VSS} {
+    set x [expr {$cx + ($index - 6.5) * 6.21}]
+    set deg_x($index) $x
+    draw_via via1 $top $x $deg_top
+    if {$top eq "VSS"} {
         draw_wire metal2 VSS [expr {$x - 0.2}] $y_a [expr {$x + 0.2}] $deg_top
     } else {
-        draw_riser $net $x [list $deg_top [row_at s1 [dict get {DEG1 2 DEG2 5 DEGK 8} $net]] \
-            [row_at s2 [dict get {DEG1 2 DEG2 5 DEGK 8} $net]]]
+        draw_riser $top $x [list $deg_top [row_at s1 [dict get $strap_offset $top]] \
+            [row_at s2 [dict get $strap_offset $top]]]
+    }
+    if {$bottom eq "VSS"} {
+        draw_via via1 VSS $x $deg_bottom
     }
 }
-draw_wire metal2 VSS 3.0 [expr {$deg_bottom - 0.2}] 28.7 [expr {$deg_bottom + 0.2}]
-draw_ring VSS $y_a 0 31.7
+foreach {left net} {1 MA1 3 MK1 5 MB1 7 MB2 9 MK2 11 MA2} {
+    draw_wire metal1 $net $deg_x($left) [expr {$deg_bottom - 0.3}] $deg_x([expr {$left + 1}]) \
+        [expr {$deg_bottom + 0.3}]
+}
+draw_ring VSS $y_a 0 $x_deg_end
 
-set x_cap 40.0
+set x_cap 96.0
 for {set index 0} {$index < 5} {incr index} {
     box [to_um $x_cap] [to_um $y_a] [to_um $x_cap] [to_um $y_a]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ctrl_cap_$index w 29 l 29 nx 1
@@ -558,10 +578,10 @@ for {set index 0} {$index < 5} {incr index} {
     set x_cap [expr {$x_cap + 32.0}]
 }
 set y_cap_bus [expr {$y_a + 14.7 + 16.7}]
-draw_wire metal4 CTRL 53.0 [expr {$y_cap_bus - 0.5}] 186.0 [expr {$y_cap_bus + 0.5}]
+draw_wire metal4 CTRL 109.0 [expr {$y_cap_bus - 0.5}] 242.0 [expr {$y_cap_bus + 0.5}]
 draw_via via3 CTRL $rise(CTRL) $y_cap_bus
 
-set x_sense 205.0
+set x_sense 261.0
 box [to_um $x_sense] [to_um $y_a] [to_um $x_sense] [to_um $y_a]
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 sense l 12.36 nx 6 guard 1
 set cx [expr {$x_sense + 5.995}]
@@ -582,7 +602,7 @@ draw_wire metal1 MID2 $sense_x(2) [expr {$sense_top - 0.3}] $sense_x(3) [expr {$
 draw_wire metal1 MID3 $sense_x(3) [expr {$sense_bottom - 0.3}] $sense_x(4) [expr {$sense_bottom + 0.3}]
 draw_ring VSS $y_a $x_sense [expr {$x_sense + 11.99}]
 
-set x_ncas 222.0
+set x_ncas 278.0
 box [to_um $x_ncas] [to_um $y_a] [to_um $x_ncas] [to_um $y_a]
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ncas_resistor l 10 nx 3 guard 1
 set cx [expr {$x_ncas + 1.57}]
@@ -600,8 +620,8 @@ foreach index {0 1 2} top {VSS NCASLOW VSS} {
 draw_wire metal2 VSS [expr {$cx - 1.0}] [expr {$ncas_bottom - 0.2}] [expr {$cx + 1.0}] [expr {$ncas_bottom + 0.2}]
 draw_ring VSS $y_a $x_ncas [expr {$x_ncas + 3.14}]
 
-# NCASLOW comes down from the NCAS diode above the capacitors
-set y_ncas_run 40.0
+# NCASLOW comes down from the NCAS diode, along the gap above the passives
+set y_ncas_run 78.0
 draw_riser NCASLOW $rise(NCASLOW) [list $y_ncas_run [row_at f 0.5]]
 draw_run NCASLOW $y_ncas_run $rise(NCASLOW) $cx
 draw_wire metal2 NCASLOW [expr {$cx - 0.2}] $ncas_top [expr {$cx + 0.2}] $y_ncas_run
@@ -639,7 +659,7 @@ draw_riser NBIAS   $rise(NBIAS)   [list [row_at s1 9.5] [row_pad s1 20 0] [row_a
     [row_at k1 13.5] [row_at k2 13.5]]
 draw_riser FOLD    $rise(FOLD)    [list [row_at s1 17] [row_at s2 17] [row_pad k1 20]]
 draw_riser CTRL    $rise(CTRL)    [list $y_cap_bus [row_at s1 12.5] [row_at s2 12.5] [row_at k1 7.5]]
-draw_riser VIN     $rise(VIN)     [list $y_c2 $y_c1 $y_m2 [row_at m2 3] $y_m1 [row_at m1 3] \
+draw_riser VIN     $rise(VIN)     [list $y_m2 [row_at m2 3] $y_m1 [row_at m1 3] \
     $y_k1 [row_at k1 3.2] $y_j1 [row_at j1 2] $y_j2 [row_at j2 2]]
 
 # ------------------------------------------------------------------------------

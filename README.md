@@ -155,6 +155,7 @@ Netgen, KLayout, Verilator 5 and Icarus Verilog, OpenROAD-flow-scripts under
 | `make headroom` | prints Vds less Vdsat of the core and error amplifier devices at ss_cold and ff_hot |
 | `make logic` | builds and runs the sequencer's random and reset testbenches in `build/logic` |
 | `make profiles` | outside CI: the sense model on three seeded load profiles of a million points, with the parameters of a fresh `signoff sim` run of the model testbench at tt, written to `build/profiles/results.txt` and `doc/profiles.rst` |
+| `make mismatch-unmerged` | outside CI: the sense testbench at ff_cold with 30 mismatch samples on the core's unmerged extraction, where every finger draws its own mismatch, with the mean, standard deviation and worst of the samples from `tools/sample_stats.py`, in `build/unmerged` |
 | `make crossings` | outside CI: each block's shortest testbench at the eighteen corner crossings of `crossings/crossings.toml`, written to `doc/crossings.rst` by `tools/crossings.py` |
 | `bash .ci/run` | the CI entry: installs what is missing, runs `make test`, prints `signoff/pending` and its wall time |
 
@@ -205,19 +206,21 @@ each device size beside it.
 `layout/sense_core.tcl` draws the sense core in Magic from the kit's device
 generators (`make layout`), with straight metal2 straps along each row and
 metal3 risers between rows written in the script. From the bottom up: the
-sense resistor as matched res_high_po units of 1.41 um among dummies, the
-degeneration resistors and the five 29 by 29 um MIM units of the conveyor's
-capacitor; the NMOS sink units interleaved; the native follower and the X
-diode (XMY, XMX) in common centroid, with the sink cascodes, the start-up
-sink and the bias bank; the PMOS cascodes and the three PMOS mirror halves
-(XMPI, XMPZ, XMPD) in common centroid with dummies at each end of a row; the
+sink's degeneration resistors as twelve units in common centroid between
+dummies, the five 29 by 29 um MIM units of the conveyor's capacitor and the
+sense resistor as matched res_high_po units of 1.41 um among dummies; the
+NMOS sink units interleaved; the native follower and the X diode (XMY, XMX)
+in common centroid, with the sink cascodes, the start-up sink and the bias
+bank; the PMOS cascodes and the three PMOS mirror halves (XMPI, XMPZ, XMPD)
+in common centroid, the upper mirror row in the reverse order of the lower,
+with dummies at each end of a row; the
 J source cascodes, the replica among dummies of its own size, and the J
 sources. Every port is labelled on metal in the top cell.
 
 | figure | value | run |
 |---|---|---|
 | area | 376.96 by 359.22 um, 135,410 um2 | signoff run `sense_core` (sense_core.area_um2), from the GDS |
-| extracted capacitance | 11.85 pF in 246 capacitors: 6.97 pF between VIN and VSS (n-wells and supply straps) and 4.88 pF on the other nets, the largest on PCAS (1.20 pF) and COPY (1.12 pF) | signoff run `sense_core`, Magic's extraction, capacitance only |
+| extracted capacitance | 10.77 pF in 255 capacitors: 6.19 pF between VIN and VSS (n-wells and supply straps) and 4.58 pF on the other nets, the largest on COPY (0.93 pF) and PCAS (0.91 pF) | signoff run `sense_core`, Magic's extraction, capacitance only |
 | DRC | clean in Magic and in the kit's KLayout deck | signoff run `sense_core` |
 | LVS | Netgen match against `ip/sense_core.sp` and its blocks | signoff run `sense_core` |
 
@@ -237,7 +240,7 @@ source from SNSRTN to VSS.
 
 | testbench | setup | figures |
 |---|---|---|
-| sense | DC loads of 0.2, 0.5, 1, 2, 5, 10, 15 and 20 mA, one operating point each | ierr_pct_fs, and vtrim_err_pct_fs after the two-point procedure of `mudsense/trim.py` on the 2 and 20 mA readings; with 30 mismatch samples at ss_cold and ff_hot, sense_mismatch_corners, a row of the project |
+| sense | DC loads of 0.2, 0.5, 1, 2, 5, 10, 15 and 20 mA, one operating point each | ierr_pct_fs, and vtrim_err_pct_fs after the two-point procedure of `mudsense/trim.py` on the 2 and 20 mA readings; with 30 mismatch samples at ss_cold, ss_hot, ff_cold and ff_hot, sense_mismatch_corners, a row of the project |
 | testmux | the routed controller clocked at 10 MHz from 50 Ohm with 2 ns edges, RSTN released at 1 us, TEST high from 3 to 13 us and again from 18 us, RSTN low again at 19 us, at 2 and 20 mA, ATEST through 1 kOhm into 50 pF | delta_pct_fs; rows of the project: overlap_v (mux_overlap, the largest gate drive that both switches hold at once), break_error_cycles (mux_break), atest_ground_mv (mux_ground) and reset_drive_v (mux_reset) |
 | psrr | AC from VIN to VOUT at 0.2 and 20 mA | psrr_1khz_db, the worse load, row psrr of the project; each load's figures at 1 kHz and 1 MHz printed |
 | ccii | sense core alone, PG driven as a low-impedance voltage around the bias of a diode-connected replica unit | peaking_db of the Z current, 1 kHz to 1 GHz; with 30 mismatch samples at tt, sense_stability_mismatch, a row of the project |
@@ -274,5 +277,5 @@ source from SNSRTN to VSS.
 | `model/` | the behavioural sense model, its command bench and the load profiles |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `tools/` | the routed controller's SPICE writer, the merge of the core's parallel fingers, the generators of the results table, of the datasheet's table of simulation time, of the curves and layout picture in `doc/img/` and of `doc/crossings.rst` |
+| `tools/` | the routed controller's SPICE writer, the merge of the core's parallel fingers, the spread of a row over its mismatch samples, the generators of the results table, of the datasheet's table of simulation time, of the curves and layout picture in `doc/img/` and of `doc/crossings.rst` |
 | `doc/` | the datasheet, design review record, the crossings record, the worst mismatch samples by cause, the sense voltage over temperature, the load profile table, and a design note on each failure in `doc/failures/` |
