@@ -190,40 +190,40 @@ the peak loop gain printed.
    * - sense_typical
      - <= 2
      - % FS
-     - 0.09364
-     - 0.09364 (tt)
+     - 0.1275
+     - 0.1275 (tt)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_untrimmed
      - <= 2
      - % FS
-     - 0.09364
-     - 0.1926 (ss_cold)
+     - 0.1275
+     - 0.2019 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_mismatch
      - <= 4
      - % FS
-     - 0.02836 to 2.468 over 30 samples
-     - 2.468 (tt sample 30)
+     - 0.06265 to 1.999 over 30 samples
+     - 1.999 (tt sample 3)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_trimmed
      - <= 1
      - % FS
-     - 0.01756
-     - 0.01756 (tt)
+     - 0.008628
+     - 0.01448 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - test_mode
      - <= 0.5
      - % FS
-     - 0.00028
-     - 0.00192 (ss_hot)
+     - 0.000388
+     - 0.00204 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -286,32 +286,32 @@ the peak loop gain printed.
    * - iq
      - <= 500
      - uA
-     - 385.1
-     - 385.1 (tt)
+     - 385.3
+     - 385.3 (tt)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - model_agreement
      - <= 0.5
      - % FS
-     - 0.0007823
-     - 0.001334 (ss_cold)
+     - 0.0002281
+     - 0.002107 (ss_hot)
      - mudsense
      - model, fitted to schematic with sense_core extracted
      - met on the schematic
    * - dynamic_range (stretch)
      - >= 70
      - dB
-     - 75.76
-     - 74.56 (ss_hot)
+     - 77.69
+     - 76.55 (ss_hot)
      - mudsense
      - model, fitted to schematic with sense_core extracted
      - met on the schematic (stretch)
    * - temperature_trim (stretch)
      - <= 0.5
      - % FS
-     - 3.112
-     - 3.125 (ss_cold)
+     - 3.118
+     - 3.118 (tt)
      - mudsense
      - model, fitted to schematic with sense_core extracted
      - missed on the schematic (stretch)
@@ -382,8 +382,8 @@ the peak loop gain printed.
    * - iq_mismatch
      - <= 500
      - uA
-     - 363.2 to 406.4 over 30 samples
-     - 406.4 (tt sample 25)
+     - 362.6 to 406.3 over 30 samples
+     - 406.3 (tt sample 25)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -391,7 +391,7 @@ the peak loop gain printed.
      - <= 4
      - % FS
      - not run
-     - 2.633 (ss_cold sample 30)
+     - 2.293 (ff_cold sample 3)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -399,15 +399,15 @@ the peak loop gain printed.
      - >= 10
      - mV
      - not run
-     - 24.43 (ss_cold sample 15)
+     - 26.72 (ss_cold sample 15)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_overlap
      - <= 0.3
      - V
-     - 0.04636
-     - 0.0486 (ff_hot)
+     - 0.04626
+     - 0.04833 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -415,23 +415,23 @@ the peak loop gain printed.
      - <= 0.1
      - cycles
      - 0.0009
-     - 0.0014 (ss_cold)
+     - 0.0015 (ss_cold)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_ground
      - <= 2.5
      - mV
-     - 8.876e-05
-     - 0.0001189 (ff_hot)
+     - 9.091e-05
+     - 0.0001175 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_reset
      - <= 0.3
      - V
-     - 1.009e-05
-     - 1.32e-05 (ff_hot)
+     - 1.01e-05
+     - 1.327e-05 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -447,7 +447,7 @@ the peak loop gain printed.
      - >= 45
      - deg
      - 180 (push=0.1m), 56.72 (push=0.26m), 63.55 (push=0.5m), 68.83 (push=5m), 71.32 (push=13m)
-     - 54.81 (ss_hot push=0.26m)
+     - 54.79 (ss_hot push=0.26m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -462,7 +462,7 @@ the peak loop gain printed.
    * - startup_fast_time
      - <= 50
      - us
-     - 13.21 (iload=0.2m), 13.37 (iload=20m)
+     - 13.22 (iload=0.2m), 13.37 (iload=20m)
      - 17.13 (ss_hot iload=20m)
      - mudsense
      - schematic with sense_core extracted
@@ -478,7 +478,7 @@ the peak loop gain printed.
    * - startup_late_vref_time
      - <= 50
      - us
-     - 13.56 (iload=0.2m), 13.63 (iload=20m)
+     - 13.54 (iload=0.2m), 13.63 (iload=20m)
      - 16.73 (ss_hot iload=20m)
      - mudsense
      - schematic with sense_core extracted
@@ -486,8 +486,8 @@ the peak loop gain printed.
    * - sense_startup
      - <= 50
      - us
-     - 36.92 (iload=0.2m), 19.27 (iload=20m)
-     - 43.3 (ss_hot iload=0.2m)
+     - 41.02 (iload=0.2m), 18.51 (iload=20m)
+     - 44.46 (ss_hot iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -503,14 +503,14 @@ the peak loop gain printed.
      - <= 0.2
      - %
      - 0.03592
-     - 0.04701 (ff_hot)
+     - 0.047 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - step_from_idle
      - <= 300
      - mV
-     - 188.9
+     - 189
      - 250.5 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
@@ -535,7 +535,7 @@ the peak loop gain printed.
      - >= 25 and <= 60
      - mA
      - 34.67 to 43.21 over 30 samples at 3 points each
-     - 51.03 (ff_cold sample 3)
+     - 51.02 (ff_cold sample 3)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -550,23 +550,23 @@ the peak loop gain printed.
    * - short_recovery
      - <= 5
      - %
-     - 0.004173 (edge=10n), 0.004173 (edge=1u)
-     - 0.04701 (ff_hot edge=10n)
+     - 0.004172 (edge=10n), 0.004172 (edge=1u)
+     - 0.047 (ff_hot edge=10n)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - short_recovery_settle
      - <= 3
      - %
-     - 0.004173 (edge=10n), 0.004173 (edge=1u)
-     - 0.04701 (ff_hot edge=10n)
+     - 0.004172 (edge=10n), 0.004172 (edge=1u)
+     - 0.047 (ff_hot edge=10n)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - limit_phase_margin
      - >= 45
      - deg
-     - 69.03 (hold=0), 69.13 (hold=0.9), 69.31 (hold=1.7), 71.27 (hold=1.8)
+     - 69.03 (hold=0), 69.13 (hold=0.9), 69.31 (hold=1.7), 71.26 (hold=1.8)
      - 65.57 (ff_cold hold=0)
      - mudsense
      - schematic with sense_core extracted
@@ -574,16 +574,16 @@ the peak loop gain printed.
    * - model_agreement_mismatch
      - <= 0.5
      - % FS
-     - 0.001344 to 0.05368 over 30 samples
-     - 0.05368 (tt sample 30)
+     - 0.002442 to 0.08234 over 30 samples
+     - 0.08234 (tt sample 1)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - core_sense
      - <= 2
      - % FS
-     - 0.03372
-     - 0.08354 (ff_cold)
+     - 0.007806
+     - 0.1011 (ss_hot)
      - sense_core
      - extracted layout
      - met
@@ -613,13 +613,13 @@ testbench runs two loads, the tt column gives both.
      - Testbench
    * - VSNS settling to 1 % FS after a 2 to 20 mA step with 1 us edges
      - us
-     - 1.62
-     - 1.457 to 2.82
+     - 2.248
+     - 1.978 to 2.561
      - step
    * - VSNS settling to 1 % FS after a 20 to 0.2 mA release with 1 us edges
      - us
-     - 6.575
-     - 4.494 to 8.833
+     - 7.264
+     - 5.206 to 9.461
      - release
    * - PSRR, VIN to VOUT, at 1 kHz and 0.2 mA
      - dB
@@ -658,33 +658,33 @@ testbench runs two loads, the tt column gives both.
      - loop
    * - VSNS noise, 100 Hz to 1 MHz, at 0.2 mA, an estimate from .noise
      - uV rms
-     - 20.6
-     - 18.11 to 23.02
+     - 20.12
+     - 17.52 to 22.78
      - model
    * - VSNS noise, 100 Hz to 1 MHz, at 20 mA, an estimate from .noise
      - uV rms
-     - 81.5
-     - 68.03 to 93.48
+     - 65.21
+     - 55.5 to 74.35
      - model
    * - VSNS temperature coefficient at 20 mA, -40 to 85 C
      - ppm/K
-     - 459.5
-     - 458.7 to 463.2
+     - 460.9
+     - 460.1 to 460.9
      - model
    * - model gain error g, fitted
      - % FS
-     - -0.1676
-     - -16.35 to 16.12
+     - -0.201
+     - -16.38 to 16.07
      - model
    * - model offset o, fitted
      - % FS
-     - 0.05607
-     - 0.03985 to 0.06428
+     - 0.05651
+     - 0.04744 to 0.06605
      - model
    * - model bend b, fitted
      - % FS
-     - -0.08106
-     - -0.08106 to 0.03393
+     - -0.04255
+     - -0.04255 to 0.04746
      - model
 .. further: end
 
@@ -768,7 +768,7 @@ Section 4.1 are measured with the limit in place. The limit adds about
 16 uA to the quiescent current (the iq row).
 
 The limit's rows are listed below with their figures from the signoff run
-``mudsense`` of commit 68c6ae2, on the schematic with the sense core
+``mudsense`` of commit 5c62b76, on the schematic with the sense core
 extracted. They also stand in Section 4.1.
 
 .. list-table::
@@ -986,10 +986,10 @@ with 30 fixed-seed mismatch samples where matching matters, and holds each
 figure to the specification's locked limits and the project's own rows.
 ``sense_core`` judges the drawn core alone: DRC in Magic and in the kit's
 KLayout deck, LVS in Netgen, extraction, and the core testbench at the five
-corners. The runs below were made on a clean clone of commit 68c6ae2. The
-commits after it change documents and let the short testbench take steps of
-up to 50 ns, which read the same figures to four digits. Figures in Sections
-4 and 6 come from the same runs.
+corners. The runs below were made on a clean clone of commit 5c62b76. The
+commits after it change documents, and let ``tools/sample_stats.py``
+summarise each corner of a row apart, which no sign-off figure uses.
+Figures in Sections 4 and 6 come from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -998,15 +998,15 @@ up to 50 ns, which read the same figures to four digits. Figures in Sections
    * - Run
      - Result
      - Open items
-   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit 68c6ae2, empty HOME, 8 cores
+   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit 5c62b76, empty HOME, 8 cores
      - SIGNOFF PASS: 47 of 47 rows met; 4 of 4 faults caught
      - temperature_trim (stretch, unmet)
    * - ``signoff run signoff/sense_core.toml`` in the same run
      - SIGNOFF PASS: DRC, LVS, extraction, row core_sense, 1 of 1 fault caught
      - none
    * - ``.ci/run``, the same clone
-     - pytest 149 passed; wall time 1901 s, over the 30 minutes aimed at; 226.3 CPU minutes of simulation (table below)
-     - ci_wall_time in signoff/pending (failure note "Sign-off over its wall time with the current limit")
+     - pytest 159 passed; wall time 1705 s; 200.0 CPU minutes of simulation (table below)
+     - none
 
 The sign-off is held to 240 CPU minutes of simulation, so that a machine
 of two cores finishes CI within its limit, and no run may take over 30
@@ -1030,80 +1030,75 @@ table``).
      - Summed CPU minutes
      - Longest run, minutes
    * - ``mudsense``
-     - testmux
-     - 5
-     - 44.5
-     - 10.2
-   * - ``mudsense``
      - sense
-     - 95
-     - 42.9
-     - 1.4
+     - 155
+     - 53.4
+     - 0.8
    * - ``mudsense``
      - reg
      - 105
-     - 38.6
-     - 0.9
+     - 35.2
+     - 0.8
+   * - ``mudsense``
+     - testmux
+     - 5
+     - 34.6
+     - 7.5
    * - ``mudsense``
      - ilim
      - 95
-     - 19.5
-     - 0.7
+     - 18.0
+     - 0.4
    * - ``mudsense``
      - startup
      - 10
-     - 15.2
-     - 1.7
-   * - ``mudsense``
-     - headroom
-     - 65
-     - 12.8
-     - 0.6
-   * - ``mudsense``
-     - short
-     - 10
-     - 10.6
-     - 1.1
-   * - ``mudsense``
-     - line
-     - 10
-     - 9.2
-     - 1.3
+     - 10.7
+     - 1.2
    * - ``mudsense``
      - ilimloop
      - 20
-     - 8.7
-     - 1.6
+     - 10.1
+     - 1.5
+   * - ``mudsense``
+     - headroom
+     - 65
+     - 9.5
+     - 0.4
+   * - ``mudsense``
+     - line
+     - 10
+     - 6.4
+     - 0.9
    * - ``mudsense``
      - clamp
      - 25
-     - 4.6
+     - 3.3
+     - 0.3
+   * - ``mudsense``
+     - short
+     - 10
+     - 3.0
      - 0.3
    * - ``mudsense``
      - release
      - 5
-     - 3.8
-     - 1.3
+     - 2.3
+     - 0.8
    * - ``mudsense``
      - step
      - 5
-     - 2.9
-     - 0.7
+     - 2.3
+     - 0.6
    * - ``mudsense``
      - iq
      - 31
-     - 2.9
+     - 2.0
      - 0.1
    * - ``mudsense``
-     - linereg
-     - 5
-     - 1.8
-     - 0.7
-   * - ``mudsense``
-     - loop
-     - 10
+     - model_mismatch
+     - 30
      - 1.7
-     - 0.7
+     - 0.1
    * - ``mudsense``
      - ilim, fault ilim_sense_resistor_single
      - 5
@@ -1112,23 +1107,28 @@ table``).
    * - ``mudsense``
      - model
      - 5
-     - 1.1
+     - 1.2
      - 0.4
    * - ``mudsense``
-     - model_mismatch
-     - 30
-     - 1.1
-     - 0.0
+     - loop
+     - 10
+     - 1.2
+     - 0.5
    * - ``mudsense``
      - model, fault cascode_diode_short
      - 5
-     - 0.9
+     - 1.0
      - 0.3
+   * - ``mudsense``
+     - linereg
+     - 5
+     - 1.0
+     - 0.4
    * - ``mudsense``
      - psrr
      - 5
-     - 0.9
      - 0.5
+     - 0.3
    * - ``mudsense``
      - ccii
      - 70
@@ -1157,13 +1157,13 @@ table``).
    * - ``sense_core``
      - core
      - 5
-     - 0.4
+     - 0.3
      - 0.1
    * - all
      -
-     - 625
-     - 226.3
-     - 10.2
+     - 685
+     - 200.0
+     - 7.5
 .. sim-time: end
 
 Every operating point of the whole circuit needs ngspice's gmin stepping,

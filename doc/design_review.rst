@@ -23,7 +23,8 @@ model testbench, once both were built, with traces through the RTL and
 ngspice runs of the routed controller's cells. Findings R5-1 to R5-14 come
 from a fifth review, of the signed-off circuit with the extracted core and
 the controller's netlist (R5-1 to R5-3 and R5-14, run in ngspice) and of
-the plan's sections beyond the specification (R5-4 to R5-13). A finding of
+the plan's sections beyond the specification (R5-4 to R5-13). Finding
+R6-1 comes from a mismatch run at ff_cold on the unmerged extraction. A finding of
 that review whose part is not built yet is marked open, with the section
 of the mudsense architecture that takes it.
 
@@ -139,8 +140,8 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R3-3
      - Mismatch ran at tt only. 30 fixed-seed samples gave 3.28 % FS at ss_cold and 2.75 % at ff_hot, and the least headroom fell to 6.9 mV in one sample at ff_hot.
      - minor
-     - None in the circuit. On the extracted core the worst sense error is 2.79 % FS at ss_cold and 2.19 % FS at ff_hot (2.40 % FS at tt), all in sample 10 at 20 mA, where the replica XREP.XM1 against the pass device gives 1.71 to 2.10 % FS and the conveyor the rest (design note on the worst mismatch samples). The least headroom is 1.19 mV in sample 16 at ff_hot, set by the error amplifier's NMOS mirror device XMM1 (XMM2 3.38 mV), and 28.2 mV in sample 15 at ss_cold, set by the conveyor's sink copy XMK.
-     - sense testbench with 30 fixed-seed samples at ss_cold and ff_hot (row sense_mismatch_corners of the project); headroom testbench with 30 samples at ss_cold and ff_hot (row headroom_mismatch of the project)
+     - None for this case; the conveyor's mismatch was reduced under R6-1. In the signoff run ``mudsense`` of commit 5c62b76, with the core extracted, the worst sense error is 2.29 % FS (ff_cold sample 3) over the four corners and 2.00 % FS at tt, mostly from the replica XREP.XM1 against the pass device, and the least headroom 26.7 mV (ss_cold sample 15, the conveyor's mirror half XMPD) (design note on the worst mismatch samples).
+     - sense testbench with 30 fixed-seed samples at ss_cold, ss_hot, ff_cold and ff_hot (row sense_mismatch_corners of the project); headroom testbench with 30 samples at ss_cold and ff_hot (row headroom_mismatch of the project)
    * - R3-4
      - VIN ramped in 10 us with VREF arriving 30 us later: with no bias PG was undefined and VOUT rose to 2.60 V (44 %) at ff_hot and 0.2 mA; when VREF arrived, the clamp, referenced to a restarting REFSS, dragged VOUT to 0.59 V.
      - serious
@@ -244,7 +245,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-8
      - Drawing more blocks would undo the time budget: the extracted core already brought 298 transistors and 246 capacitors to every testbench, and the pass array and the error amplifier would add about 700 devices to each Newton iteration.
      - serious
-     - A budget of 240 CPU minutes of simulation and 30 minutes for any run. The whole-circuit testbenches simulate the sense core from its extraction with its parallel fingers merged (``make core-netlist``: 42 transistors in place of 279), about 45 % cheaper an iteration; the core's own configuration keeps Magic's unmerged extraction. Every operating point still needs gmin stepping, because the high-gain loops converge only from close to their solution; no nodeset held over the corners (failure note "Operating points that always need gmin stepping"). Where no stepping method finds a point, the fallback transient runs 200 us so that it ends past the power-up holds (failure note "Unsettled operating point at ss_hot"). The signoff runs of commit e7c7dcc, with the new rows in, took 102.9 CPU minutes with no run over 5.8 minutes, and ``.ci/run`` took 960 s on 8 cores, against 1589 s before. The runs of commit a618495, with two other simulations sharing the machine, took 175.7 CPU minutes with no run over 9.4 minutes, and ``.ci/run`` took 1530 s. With the current limit and its testbenches in, the runs of commit 68c6ae2 took 226.3 CPU minutes with no run over 10.2 minutes, and ``.ci/run`` took 1901 s, over the 30 minutes; that stands open in signoff/pending as ci_wall_time (failure note "Sign-off over its wall time with the current limit"). The datasheet's verification summary gives each testbench's summed time. The merged devices draw their mismatch once for their summed area, so the samples of the fixed seed changed: the worst sense sample reads 2.92 % FS at tt and 3.34 % FS at ss_cold (sample 17), against 2.40 and 2.79 % FS before (limit 4).
+     - A budget of 240 CPU minutes of simulation and 30 minutes for any run. The whole-circuit testbenches simulate the sense core from its extraction with its parallel fingers merged (``make core-netlist``: 42 transistors in place of 279), about 45 % cheaper an iteration; the core's own configuration keeps Magic's unmerged extraction. Every operating point still needs gmin stepping, because the high-gain loops converge only from close to their solution; no nodeset held over the corners (failure note "Operating points that always need gmin stepping"). Where no stepping method finds a point, the fallback transient runs 200 us so that it ends past the power-up holds (failure note "Unsettled operating point at ss_hot"). The signoff runs of commit e7c7dcc, with the new rows in, took 102.9 CPU minutes with no run over 5.8 minutes, and ``.ci/run`` took 960 s on 8 cores, against 1589 s before. The runs of commit a618495, with two other simulations sharing the machine, took 175.7 CPU minutes with no run over 9.4 minutes, and ``.ci/run`` took 1530 s. With the current limit and its testbenches in, the runs of commit 68c6ae2 took 226.3 CPU minutes with no run over 10.2 minutes, and ``.ci/run`` took 1901 s, over the 30 minutes (failure note "Sign-off over its wall time with the current limit"). With the sense mismatch row at four corners, the runs of commit 5c62b76 took 200.0 CPU minutes with no run over 7.5 minutes, and ``.ci/run`` took 1705 s. The datasheet's verification summary gives each testbench's summed time. The merged devices draw their mismatch once for their summed area, so the samples of the fixed seed changed: the worst sense sample reads 2.92 % FS at tt and 3.34 % FS at ss_cold (sample 17), against 2.40 and 2.79 % FS before (limit 4).
      - the datasheet's table of simulation time from the signoff runs (``tools/sim_time.py``); the CI wall time printed by ``.ci/run``
    * - R5-9
      - A current sink above the limit has no operating point with VOUT between 0 and 1.7 V, so VOUT goes below 0 V until junctions carry the difference.
@@ -259,7 +260,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-11
      - A full pass unit as limit replica takes 1/501 of the output current, 0.2 % FS at full load, and a resistor in its source moves its Vgs.
      - minor
-     - One full pass unit is the limit replica, for its match. The drop on XRS makes it carry 1/557 to 1/583 of the output current, which the sense reads as missing. In the signoff run ``mudsense`` of commit 68c6ae2 the sense rows hold with it in place: sense_untrimmed reads 0.1926 % FS at worst (ss_cold), sense_mismatch 2.468 % FS (tt sample 30) and sense_mismatch_corners 2.633 % FS (ss_cold sample 30), against 2 and 4 % FS.
+     - One full pass unit is the limit replica, for its match. The drop on XRS makes it carry 1/557 to 1/583 of the output current, which the sense reads as missing. In the signoff run ``mudsense`` of commit 5c62b76 the sense rows hold with it in place: sense_untrimmed reads 0.2019 % FS at worst (ss_hot), sense_mismatch 1.999 % FS (tt sample 3) and sense_mismatch_corners 2.293 % FS (ff_cold sample 3), against 2 and 4 % FS.
      - rows sense_typical, sense_untrimmed, sense_mismatch and sense_mismatch_corners with ldo_ilim in the circuit
    * - R5-12
      - An EN tolerant only up to VIN fails when EN is up before VIN, and a receiver at 1.2 V may draw crowbar current.
@@ -276,3 +277,8 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
      - minor
      - None needed in the circuit: with the wider follower of R5-1 the step from 0.2 mA reads 188.3 mV at tt and 244.7 mV at ss_hot in the signoff run ``mudsense`` of commit e7c7dcc. The step testbench runs the 0.2 to 20 mA step after the 2 to 20 mA one, and the datasheet's operating conditions ask for load edges of 1 us or more: a hand rerun of the step deck with 100 ns edges pulled VOUT to -0.84 V at tt and -0.86 V at ss_hot into the ideal load.
      - row step_from_idle of the project at the five corners; ``make crossings`` with the step testbench
+   * - R6-1
+     - At ff_cold one of 30 samples read 4.07 % FS on the unmerged core, and no mismatch row ran there.
+     - minor
+     - Mirror halves at half their gm/I, sink units doubled, four-unit degeneration resistors.
+     - row sense_mismatch_corners at four corners; ``make mismatch-unmerged``

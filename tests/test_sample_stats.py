@@ -16,17 +16,19 @@ CASES = ROOT / "tests" / "cases"
 
 
 def test_known_samples():
-    values = sample_stats.sample_values(CASES / "stats_known.csv", "sense_mismatch")
-    assert values == {1: 1.0, 2: 3.0, 3: 2.0, 4: 6.0}
-    mean, deviation, worst, figure = sample_stats.summary(values)
+    corners = sample_stats.sample_values(CASES / "stats_known.csv", "sense_mismatch")
+    assert corners == {"ff_cold": {1: 1.0, 2: 3.0, 3: 2.0, 4: 6.0}, "ss_hot": {1: 0.5, 2: 0.25}}
+    mean, deviation, worst, figure = sample_stats.summary(corners["ff_cold"])
     assert mean == pytest.approx(3.0)
     assert deviation == pytest.approx(2.160247, rel=1e-6)
     assert (worst, figure) == (4, 6.0)
 
 
 def test_worst_found_in_either_order():
-    values = sample_stats.sample_values(CASES / "stats_worst_first.csv", "sense_mismatch")
-    assert sample_stats.summary(values)[2:] == (1, 6.0)
+    corners = sample_stats.sample_values(CASES / "stats_worst_first.csv", "sense_mismatch")
+    assert sample_stats.summary(corners["tt"])[2:] == (1, 6.0)
+    assert sample_stats.summary(sample_stats.sample_values(CASES / "stats_known.csv", "sense_mismatch")
+                                ["ss_hot"])[2:] == (1, 0.5)
 
 
 @pytest.mark.parametrize("row", ["sense_typical", "sense_mismatch_corners"])
@@ -47,5 +49,6 @@ def test_prints_summary():
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "sample_stats.py"),
                              str(CASES / "stats_known.csv"), "sense_mismatch"], capture_output=True, text=True)
     assert result.returncode == 0
-    assert result.stdout.strip() == ("sense_mismatch: 4 samples, mean 3.000, standard deviation 2.160, "
-                                     "worst 6.000 in sample 4")
+    assert result.stdout.splitlines() == [
+        "sense_mismatch at ff_cold: 4 samples, mean 3.000, standard deviation 2.160, worst 6.000 in sample 4",
+        "sense_mismatch at ss_hot: 2 samples, mean 0.375, standard deviation 0.177, worst 0.500 in sample 1"]

@@ -10,12 +10,12 @@ import re
 import statistics
 import sys
 
-SAMPLE = re.compile(r"\S+ sample (\d+)$")
+SAMPLE = re.compile(r"(\S+) sample (\d+)")
 
 
 def sample_values(path, row):
-    """{sample number: figure} of one row's mismatch samples in a values.csv."""
-    values = {}
+    """{corner: {sample number: figure}} of one row's mismatch samples in a values.csv."""
+    corners = {}
     with open(path, newline="", encoding="utf-8") as handle:
         reader = csv.DictReader(handle)
         missing = {"row", "where", "value"} - set(reader.fieldnames or [])
@@ -30,34 +30,40 @@ def sample_values(path, row):
             value = float(record["value"])
             if not math.isfinite(value):
                 raise ValueError(f"{row} {record['where']} reads {record['value']}")
-            number = int(match[1])
-            if number in values:
-                raise ValueError(f"{row} holds sample {number} twice")
-            values[number] = value
-    if len(values) < 2:
-        raise ValueError(f"{path} holds {len(values)} mismatch samples of {row}")
-    return values
+            samples = corners.setdefault(match[1], {})
+            number = int(match[2])
+            if number in samples:
+                raise ValueError(f"{row} holds sample {number} at {match[1]} twice")
+            samples[number] = value
+    if not corners:
+        raise ValueError(f"{path} holds no mismatch sample of {row}")
+    for corner, samples in corners.items():
+        if len(samples) < 2:
+            raise ValueError(f"{path} holds one mismatch sample of {row} at {corner}")
+    return corners
 
 
-def summary(values):
+def summary(samples):
     """(mean, standard deviation, worst sample, its figure), the worst the largest."""
-    worst = max(values, key=values.get)
-    return statistics.mean(values.values()), statistics.stdev(values.values()), worst, values[worst]
+    worst = max(samples, key=samples.get)
+    return statistics.mean(samples.values()), statistics.stdev(samples.values()), worst, samples[worst]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Mean, standard deviation and worst of a row over its mismatch samples.")
+    parser = argparse.ArgumentParser(description="Mean, standard deviation and worst of a row over its "
+                                                 "mismatch samples, at each corner.")
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("row", help="the row whose samples are summed up")
     args = parser.parse_args()
     try:
-        values = sample_values(args.values, args.row)
+        corners = sample_values(args.values, args.row)
     except (OSError, ValueError) as error:
         print(f"sample_stats: {error}", file=sys.stderr)
         return 1
-    mean, deviation, worst, figure = summary(values)
-    print(f"{args.row}: {len(values)} samples, mean {mean:.3f}, standard deviation {deviation:.3f}, "
-          f"worst {figure:.3f} in sample {worst}")
+    for corner, samples in corners.items():
+        mean, deviation, worst, figure = summary(samples)
+        print(f"{args.row} at {corner}: {len(samples)} samples, mean {mean:.3f}, "
+              f"standard deviation {deviation:.3f}, worst {figure:.3f} in sample {worst}")
     return 0
 
 

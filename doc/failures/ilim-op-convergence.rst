@@ -45,16 +45,23 @@ pair as well, and the ilimloop testbench has to fail a phase that passes
 
 The short testbench now takes steps of up to 50 ns in place of 10 ns, with
 its figures unchanged to four digits at tt, ss_hot and ff_cold (commit
-1bdff5b); that saves about 6 CPU minutes. The convergence is not mended
-yet, and the wall time stays listed open in signoff/pending. A limit whose
-acting state is not the all-zero one (an NMOS-driven lift, or an enable
-held off by a DC path at 0 V) is the next step, and the enable of the
-mudsense architecture, Section 15, adds testbenches of its own to the same
-budget.
+1bdff5b); that saves about 6 CPU minutes. A limit whose acting state is not
+the all-zero one (an NMOS-driven lift, or an enable held off by a DC path
+at 0 V) is the next step, and the enable of the mudsense architecture,
+Section 15, adds testbenches of its own to the same budget.
 
-Figures: the CI run of commit 68c6ae2 (``tools/sim_time.py`` on its run
-folders), the CI run of commit a618495, and hand reruns of the headroom
-deck at ss_cold from the first of those runs, schematic with the sense
-core extracted. This machine also runs the same testbench slower than the
-machine of the run of commit e7c7dcc did (102.9 CPU minutes then for the
-circuit without the limit).
+``.ci/run`` on a clean clone of commit 5c62b76, which runs the sense
+mismatch row at four corners (60 more sense runs), took 1705 s on 8 cores
+and 200.0 CPU minutes, with no run over 7.5 minutes, so the wall time is no
+longer listed open. The convergence is not mended: the transient fallback
+came in 37 of the 155 sense runs, 26 of the 65 headroom runs and 12 of the
+105 reg runs. The same testbenches ran faster on the machine of that run
+(sense 0.34 CPU minutes a run against 0.45, testmux 34.6 against 44.5 CPU
+minutes), so the 95 s left against 30 minutes depend on the machine.
+
+Figures: the CI runs of commits 68c6ae2, a618495 and 5c62b76
+(``tools/sim_time.py`` on their run folders), and hand reruns of the
+headroom deck at ss_cold from the first of those runs, schematic with the
+sense core extracted. The machine of the run of commit 68c6ae2 also ran
+the same testbenches slower than the machine of the run of commit e7c7dcc
+did (102.9 CPU minutes then for the circuit without the limit).
