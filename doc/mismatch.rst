@@ -40,13 +40,13 @@ are not part of the sign-off.
    * - replica XREP.XM1 against the pass device
      - 0.742
      - 0.834
-     - 0.603
+     - 0.604
      - 0.887
      - 0.675
    * - PMOS mirror halves (XMPI, XMPZ, XMPD)
      - 0.229
-     - 0.255
-     - 0.209
+     - 0.256
+     - 0.210
      - 0.265
      - 0.213
    * - sink copy, sink units and their resistors (XMK, XMS1, XMS2, XRS1, XRS2, XRSK)
@@ -69,8 +69,8 @@ are not part of the sign-off.
      - 0.329
    * - total
      - 0.815
-     - 0.906
-     - 0.675
+     - 0.907
+     - 0.676
      - 0.971
      - 0.751
 

@@ -24,7 +24,7 @@ XMB2  PBIAS  PBIAS  VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=16 W=56  nf=1 ad=
 
 * PMOS cascode gate
 XMB3  PCAS   IB     VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 L=8  W=5   nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58 mult=1  m=1  $ 2.5 uA
-XMB4  PCAS   PCAS   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=12 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58  ps=9.58  mult=1  m=1  $ narrow and long, PCAS low enough for the mirror's 0.3 V Vdsat
+XMB4  PCAS   PCAS   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=10.5 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58  ps=9.58  mult=1  m=1  $ narrow and long, PCAS low enough for the mirror's 0.3 V Vdsat
 
 * NMOS cascode gate
 XMB5  NCAS   PBIAS  VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=16 W=56  nf=1 ad=16.24 as=16.24 pd=112.6 ps=112.6 mult=1  m=1  $ one J unit, 2.5 uA
@@ -86,11 +86,11 @@ XMKC  COPY   NCAS   COPYMID VSS sky130_fd_pr__nfet_g5v0d10v5 L=2  W=20  nf=1 ad=
 * ------------------------------------------------------------------------------
 
 XMPI  INMID  COPY   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=16 W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=12 m=12 $ input, 0.3 V Vdsat at 40 uA halves gm/I against L = 8
-XMPIC COPY   PCAS   INMID  VIN  sky130_fd_pr__pfet_g5v0d10v5 L=4  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=24 m=24 $ wide and short, small Vsg under the mirror's Vdsat
+XMPIC COPY   PCAS   INMID  VIN  sky130_fd_pr__pfet_g5v0d10v5 L=4  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=48 m=48 $ wide and short, small Vsg under the mirror's Vdsat
 XMPZ  ZMID   COPY   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=16 W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=12 m=12 $ Z output, matched to XMPI
-XMPZC Z      PCAS   ZMID   VIN  sky130_fd_pr__pfet_g5v0d10v5 L=4  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=24 m=24 $ as XMPIC
+XMPZC Z      PCAS   ZMID   VIN  sky130_fd_pr__pfet_g5v0d10v5 L=4  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=48 m=48 $ as XMPIC
 XMPD  DMID   COPY   VIN    VIN  sky130_fd_pr__pfet_g5v0d10v5 L=16 W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=12 m=12 $ follower feed, matched to XMPI
-XMPDC FOLLOW PCAS   DMID   VIN  sky130_fd_pr__pfet_g5v0d10v5 L=4  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=24 m=24 $ as XMPIC
+XMPDC FOLLOW PCAS   DMID   VIN  sky130_fd_pr__pfet_g5v0d10v5 L=4  W=25  nf=1 ad=7.25  as=7.25  pd=50.58 ps=50.58 mult=48 m=48 $ as XMPIC
 
 * ------------------------------------------------------------------------------
 * Folded regulation

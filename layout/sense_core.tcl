@@ -302,7 +302,7 @@ foreach row {k1 k2} {
     # contact, clear of the dummies' gates.
     if {$row eq "k1"} {
         set x_b4 $x
-        set size [draw_mos b4 pfet_g5v0d10v5 4.5 12 $x $y_k1 {PCAS VIN} PCAS]
+        set size [draw_mos b4 pfet_g5v0d10v5 4.5 10.5 $x $y_k1 {PCAS VIN} PCAS]
         set x [expr {$x + [lindex $size 0]}]
         set x_rep $x
         set size [draw_mos replica pfet_g5v0d10v5 12 2 $x $y_k1 {VIN VIN X X} {VIN bottom:PG X} 1]
@@ -378,7 +378,7 @@ foreach row {m1 m2} {
 # ------------------------------------------------------------------------------
 # Mirror cascode rows
 # ------------------------------------------------------------------------------
-# One finger pair a device, the three cascodes in turn.
+# Four fingers a device, the three cascodes in turn.
 
 set slots {
     INMID ZMID DMID DMID ZMID INMID
@@ -391,9 +391,9 @@ foreach row {c1 c2} {
     set index 0
     foreach slot $slots {
         switch $slot {
-            INMID {set stripes {COPY INMID COPY}}
-            ZMID  {set stripes {ISNS ZMID ISNS}}
-            DMID  {set stripes {FOLLOW DMID FOLLOW}}
+            INMID {set stripes {COPY INMID COPY INMID COPY}}
+            ZMID  {set stripes {ISNS ZMID ISNS ZMID ISNS}}
+            DMID  {set stripes {FOLLOW DMID FOLLOW DMID FOLLOW}}
         }
         set size [draw_mos casc_${row}_$index pfet_g5v0d10v5 25 4 $x [set y_$row] $stripes PCAS]
         set x [expr {$x + [lindex $size 0]}]

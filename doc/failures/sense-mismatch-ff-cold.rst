@@ -52,16 +52,25 @@ headroom case of each (2.4 V, 20 mA and VOUT 3 % low; 3.6 V and 0.2 mA):
    60 mV of headroom at ss_cold. Kept.
 6. On top of step 5, degeneration resistors at 1.25 times the value: the
    whole spread fell by only 0.007 % FS. Not kept.
+7. Steps 3 and 5 passed the sign-off (commit 5c62b76), but the headroom
+   testbench at the crossings read 17.4 mV at ss, 2.4 V, 85 C with low
+   resistors (limit 25), on the cascodes into FOLLOW (XMPDC, XMJDC). The
+   bias current is 30 % higher there than at ss_hot, so the long XMB4
+   pulls PCAS down by about 0.1 V more. XMB4 at L of 10.5 um raises PCAS
+   by 36 to 54 mV, and mirror cascodes of twice the width (48 fingers)
+   give the halves back about 30 mV: the headroom testbench then read
+   41.6 mV or more at the 18 crossings and 47.8 mV or more at the five
+   corners, with the spread unchanged. Kept.
 
 Fix: the mirror halves are 25/16 um in 12 fingers each (0.31 V Vdsat and a
-gm/I of 5.4 per volt at 40 uA, tt), their cascodes 25/4 um in 24 fingers,
-XMB4 4.5/12 um, the sink units 40/8 um in 4 fingers each, and each
+gm/I of 5.4 per volt at 40 uA, tt), their cascodes 25/4 um in 48 fingers,
+XMB4 4.5/10.5 um, the sink units 40/8 um in 4 fingers each, and each
 degeneration resistor four units of 5.73/68.7 um. The spread at 20 mA by
 the same method is now 0.97 % FS at ff_cold, with 0.40 % FS from the
 conveyor (0.27 mirror, 0.25 sink copy, 0.16 J sources and fold), and
 0.68 to 0.91 % FS at the other corners. The layout keeps its area: the
 mirror rows hold 18 fingers of 25/16 um each, the upper row in the reverse
-order of the lower, the cascode rows 36 fingers of 25/4 um, the sink rows
+order of the lower, the cascode rows 72 fingers of 25/4 um, the sink rows
 two groups of S1 S2 K K S2 S1, and the degeneration resistors twelve
 units in the order A K B B K A between dummies.
 
