@@ -190,40 +190,40 @@ the peak loop gain printed.
    * - sense_typical
      - <= 2
      - % FS
-     - 0.1275
-     - 0.1275 (tt)
+     - 0.1274
+     - 0.1274 (tt)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_untrimmed
      - <= 2
      - % FS
-     - 0.1275
-     - 0.2019 (ss_hot)
+     - 0.1274
+     - 0.1932 (ss_cold)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_mismatch
      - <= 4
      - % FS
-     - 0.06265 to 1.999 over 30 samples
-     - 1.999 (tt sample 3)
+     - 0.08754 to 2.725 over 30 samples
+     - 2.725 (tt sample 22)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - sense_trimmed
      - <= 1
      - % FS
-     - 0.008628
-     - 0.01448 (ss_hot)
+     - 0.008327
+     - 0.01099 (ss_cold)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - test_mode
      - <= 0.5
      - % FS
-     - 0.000388
-     - 0.00204 (ss_hot)
+     - 0.000418
+     - 0.00186 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -286,32 +286,32 @@ the peak loop gain printed.
    * - iq
      - <= 500
      - uA
-     - 385.3
-     - 385.3 (tt)
+     - 385.2
+     - 385.2 (tt)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - model_agreement
      - <= 0.5
      - % FS
-     - 0.0002281
-     - 0.002107 (ss_hot)
+     - 0.0003773
+     - 0.00155 (ss_hot)
      - mudsense
      - model, fitted to schematic with sense_core extracted
      - met on the schematic
    * - dynamic_range (stretch)
      - >= 70
      - dB
-     - 77.69
-     - 76.55 (ss_hot)
+     - 77.7
+     - 76.56 (ss_hot)
      - mudsense
      - model, fitted to schematic with sense_core extracted
      - met on the schematic (stretch)
    * - temperature_trim (stretch)
      - <= 0.5
      - % FS
-     - 3.118
-     - 3.118 (tt)
+     - 3.117
+     - 3.117 (tt)
      - mudsense
      - model, fitted to schematic with sense_core extracted
      - missed on the schematic (stretch)
@@ -382,7 +382,7 @@ the peak loop gain printed.
    * - iq_mismatch
      - <= 500
      - uA
-     - 362.6 to 406.3 over 30 samples
+     - 363.4 to 406.3 over 30 samples
      - 406.3 (tt sample 25)
      - mudsense
      - schematic with sense_core extracted
@@ -391,7 +391,7 @@ the peak loop gain printed.
      - <= 4
      - % FS
      - not run
-     - 2.293 (ff_cold sample 3)
+     - 3.193 (ff_cold sample 22)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -399,15 +399,15 @@ the peak loop gain printed.
      - >= 10
      - mV
      - not run
-     - 26.72 (ss_cold sample 15)
+     - 34.73 (ss_cold sample 15)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_overlap
      - <= 0.3
      - V
-     - 0.04626
-     - 0.04833 (ff_hot)
+     - 0.04643
+     - 0.0486 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -415,23 +415,23 @@ the peak loop gain printed.
      - <= 0.1
      - cycles
      - 0.0009
-     - 0.0015 (ss_cold)
+     - 0.0014 (ss_cold)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_ground
      - <= 2.5
      - mV
-     - 9.091e-05
-     - 0.0001175 (ff_hot)
+     - 9.309e-05
+     - 0.0001189 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - mux_reset
      - <= 0.3
      - V
-     - 1.01e-05
-     - 1.327e-05 (ff_hot)
+     - 1.005e-05
+     - 1.326e-05 (ff_hot)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -446,8 +446,8 @@ the peak loop gain printed.
    * - clamp_phase_margin
      - >= 45
      - deg
-     - 180 (push=0.1m), 56.72 (push=0.26m), 63.55 (push=0.5m), 68.83 (push=5m), 71.32 (push=13m)
-     - 54.79 (ss_hot push=0.26m)
+     - 180 (push=0.1m), 56.71 (push=0.26m), 63.55 (push=0.5m), 68.83 (push=5m), 71.32 (push=13m)
+     - 54.81 (ss_hot push=0.26m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -486,8 +486,8 @@ the peak loop gain printed.
    * - sense_startup
      - <= 50
      - us
-     - 41.02 (iload=0.2m), 18.51 (iload=20m)
-     - 44.46 (ss_hot iload=0.2m)
+     - 40.73 (iload=0.2m), 18.44 (iload=20m)
+     - 42.32 (ss_cold iload=0.2m)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -510,7 +510,7 @@ the peak loop gain printed.
    * - step_from_idle
      - <= 300
      - mV
-     - 189
+     - 188.9
      - 250.5 (ss_hot)
      - mudsense
      - schematic with sense_core extracted
@@ -535,7 +535,7 @@ the peak loop gain printed.
      - >= 25 and <= 60
      - mA
      - 34.67 to 43.21 over 30 samples at 3 points each
-     - 51.02 (ff_cold sample 3)
+     - 51.03 (ff_cold sample 3)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
@@ -550,7 +550,7 @@ the peak loop gain printed.
    * - short_recovery
      - <= 5
      - %
-     - 0.004172 (edge=10n), 0.004172 (edge=1u)
+     - 0.004173 (edge=10n), 0.004173 (edge=1u)
      - 0.047 (ff_hot edge=10n)
      - mudsense
      - schematic with sense_core extracted
@@ -558,7 +558,7 @@ the peak loop gain printed.
    * - short_recovery_settle
      - <= 3
      - %
-     - 0.004172 (edge=10n), 0.004172 (edge=1u)
+     - 0.004173 (edge=10n), 0.004173 (edge=1u)
      - 0.047 (ff_hot edge=10n)
      - mudsense
      - schematic with sense_core extracted
@@ -574,16 +574,16 @@ the peak loop gain printed.
    * - model_agreement_mismatch
      - <= 0.5
      - % FS
-     - 0.002442 to 0.08234 over 30 samples
-     - 0.08234 (tt sample 1)
+     - 0.003203 to 0.08729 over 30 samples
+     - 0.08729 (tt sample 22)
      - mudsense
      - schematic with sense_core extracted
      - met on the schematic
    * - core_sense
      - <= 2
      - % FS
-     - 0.007806
-     - 0.1011 (ss_hot)
+     - 0.007281
+     - 0.07916 (ss_hot)
      - sense_core
      - extracted layout
      - met
@@ -613,13 +613,13 @@ testbench runs two loads, the tt column gives both.
      - Testbench
    * - VSNS settling to 1 % FS after a 2 to 20 mA step with 1 us edges
      - us
-     - 2.248
-     - 1.978 to 2.561
+     - 2.266
+     - 1.992 to 2.586
      - step
    * - VSNS settling to 1 % FS after a 20 to 0.2 mA release with 1 us edges
      - us
-     - 7.264
-     - 5.206 to 9.461
+     - 7.304
+     - 5.237 to 9.524
      - release
    * - PSRR, VIN to VOUT, at 1 kHz and 0.2 mA
      - dB
@@ -639,7 +639,7 @@ testbench runs two loads, the tt column gives both.
    * - PSRR, VIN to VOUT, at 1 MHz and 20 mA
      - dB
      - 0.2856
-     - -0.7893 to 1.614
+     - -0.7892 to 1.614
      - psrr
    * - VOUT peak on VIN steps of 2.4 to 3.6 V with 1 us edges, 0.2 and 20 mA
      - %
@@ -658,33 +658,33 @@ testbench runs two loads, the tt column gives both.
      - loop
    * - VSNS noise, 100 Hz to 1 MHz, at 0.2 mA, an estimate from .noise
      - uV rms
-     - 20.12
-     - 17.52 to 22.78
+     - 20.07
+     - 17.48 to 22.9
      - model
    * - VSNS noise, 100 Hz to 1 MHz, at 20 mA, an estimate from .noise
      - uV rms
-     - 65.21
-     - 55.5 to 74.35
+     - 65.15
+     - 55.44 to 74.33
      - model
    * - VSNS temperature coefficient at 20 mA, -40 to 85 C
      - ppm/K
      - 460.9
-     - 460.1 to 460.9
+     - 460.1 to 461.4
      - model
    * - model gain error g, fitted
      - % FS
-     - -0.201
-     - -16.38 to 16.07
+     - -0.2011
+     - -16.38 to 16.09
      - model
    * - model offset o, fitted
      - % FS
-     - 0.05651
-     - 0.04744 to 0.06605
+     - 0.05682
+     - 0.04738 to 0.06643
      - model
    * - model bend b, fitted
      - % FS
-     - -0.04255
-     - -0.04255 to 0.04746
+     - -0.04178
+     - -0.04178 to 0.0344
      - model
 .. further: end
 
@@ -768,7 +768,7 @@ Section 4.1 are measured with the limit in place. The limit adds about
 16 uA to the quiescent current (the iq row).
 
 The limit's rows are listed below with their figures from the signoff run
-``mudsense`` of commit 5c62b76, on the schematic with the sense core
+``mudsense`` of commit 03635de, on the schematic with the sense core
 extracted. They also stand in Section 4.1.
 
 .. list-table::
@@ -960,7 +960,7 @@ sense resistor as matched units with dummies.
      - 376.96 by 359.22 um, 135,410 um2
      - signoff run ``sense_core``, from the GDS
    * - Extracted capacitance of the core
-     - 10.77 pF, 6.19 pF of it between VIN and VSS
+     - 12.47 pF, 7.16 pF of it between VIN and VSS
      - signoff run ``sense_core``, Magic, capacitance only
    * - Controller block
      - 60 by 60 um, 3,600 um2
@@ -986,10 +986,9 @@ with 30 fixed-seed mismatch samples where matching matters, and holds each
 figure to the specification's locked limits and the project's own rows.
 ``sense_core`` judges the drawn core alone: DRC in Magic and in the kit's
 KLayout deck, LVS in Netgen, extraction, and the core testbench at the five
-corners. The runs below were made on a clean clone of commit 5c62b76. The
-commits after it change documents, and let ``tools/sample_stats.py``
-summarise each corner of a row apart, which no sign-off figure uses.
-Figures in Sections 4 and 6 come from the same runs.
+corners. The runs below were made on a clean clone of commit 03635de. The
+commits after it change documents only. Figures in Sections 4 and 6 come
+from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -998,14 +997,14 @@ Figures in Sections 4 and 6 come from the same runs.
    * - Run
      - Result
      - Open items
-   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit 5c62b76, empty HOME, 8 cores
+   * - ``signoff run signoff/mudsense.toml`` in ``.ci/run``, clean clone of commit 03635de, empty HOME, 8 cores
      - SIGNOFF PASS: 47 of 47 rows met; 4 of 4 faults caught
      - temperature_trim (stretch, unmet)
    * - ``signoff run signoff/sense_core.toml`` in the same run
      - SIGNOFF PASS: DRC, LVS, extraction, row core_sense, 1 of 1 fault caught
      - none
    * - ``.ci/run``, the same clone
-     - pytest 159 passed; wall time 1705 s; 200.0 CPU minutes of simulation (table below)
+     - pytest 159 passed; wall time 1643 s; 195.6 CPU minutes of simulation (table below)
      - none
 
 The sign-off is held to 240 CPU minutes of simulation, so that a machine
@@ -1032,77 +1031,77 @@ table``).
    * - ``mudsense``
      - sense
      - 155
-     - 53.4
-     - 0.8
-   * - ``mudsense``
-     - reg
-     - 105
-     - 35.2
-     - 0.8
+     - 54.1
+     - 1.0
    * - ``mudsense``
      - testmux
      - 5
-     - 34.6
+     - 32.3
      - 7.5
+   * - ``mudsense``
+     - reg
+     - 105
+     - 31.3
+     - 0.8
    * - ``mudsense``
      - ilim
      - 95
-     - 18.0
+     - 17.0
+     - 0.6
+   * - ``mudsense``
+     - headroom
+     - 65
+     - 11.2
      - 0.4
    * - ``mudsense``
      - startup
      - 10
-     - 10.7
+     - 10.1
+     - 1.2
+   * - ``mudsense``
+     - line
+     - 10
+     - 8.9
      - 1.2
    * - ``mudsense``
      - ilimloop
      - 20
-     - 10.1
-     - 1.5
-   * - ``mudsense``
-     - headroom
-     - 65
-     - 9.5
-     - 0.4
-   * - ``mudsense``
-     - line
-     - 10
-     - 6.4
-     - 0.9
+     - 7.3
+     - 1.1
    * - ``mudsense``
      - clamp
      - 25
-     - 3.3
-     - 0.3
-   * - ``mudsense``
-     - short
-     - 10
-     - 3.0
+     - 4.5
      - 0.3
    * - ``mudsense``
      - release
      - 5
-     - 2.3
-     - 0.8
-   * - ``mudsense``
-     - step
-     - 5
-     - 2.3
-     - 0.6
+     - 2.8
+     - 0.9
    * - ``mudsense``
      - iq
      - 31
-     - 2.0
+     - 2.6
      - 0.1
    * - ``mudsense``
-     - model_mismatch
-     - 30
-     - 1.7
-     - 0.1
+     - short
+     - 10
+     - 2.5
+     - 0.3
+   * - ``mudsense``
+     - step
+     - 5
+     - 1.6
+     - 0.4
+   * - ``mudsense``
+     - linereg
+     - 5
+     - 1.6
+     - 0.5
    * - ``mudsense``
      - ilim, fault ilim_sense_resistor_single
      - 5
-     - 1.4
+     - 1.3
      - 0.5
    * - ``mudsense``
      - model
@@ -1115,20 +1114,20 @@ table``).
      - 1.2
      - 0.5
    * - ``mudsense``
+     - model_mismatch
+     - 30
+     - 1.2
+     - 0.1
+   * - ``mudsense``
      - model, fault cascode_diode_short
      - 5
-     - 1.0
+     - 0.9
      - 0.3
-   * - ``mudsense``
-     - linereg
-     - 5
-     - 1.0
-     - 0.4
    * - ``mudsense``
      - psrr
      - 5
-     - 0.5
-     - 0.3
+     - 0.8
+     - 0.4
    * - ``mudsense``
      - ccii
      - 70
@@ -1162,7 +1161,7 @@ table``).
    * - all
      -
      - 685
-     - 200.0
+     - 195.6
      - 7.5
 .. sim-time: end
 
@@ -1195,7 +1194,7 @@ project, and each must make its row fail.
      - the pass device at L = 1.8 um while the replica keeps 2 um
      - row sense_typical
    * - cascode_diode_short
-     - the conveyor's cascode diode at L = 0.8 um instead of 12 um, in the schematic and the layout; the Z mirror leaves saturation near 10.5 mA at tt and the transfer bends
+     - the conveyor's cascode diode at L = 0.8 um instead of 10.5 um, in the schematic and the layout; the Z mirror leaves saturation from about 15 mA at tt and the transfer bends
      - row model_agreement, through the model's fit
    * - mirror_unit_crossed
      - the sixth drain pair of the mirror's slot list strapped to the Z drain in the layout, so the input half has 8 fingers and the Z half 16
@@ -1222,7 +1221,13 @@ removal overshoots 0.097 % at most. The four misses are the limit loop's
 margin at ff, sf and ss (low resistors) at 2.4 V and 85 C, where the knee
 is not found near the pass device's dropout, and at fs, 3.6 V, -40 C, where
 the loop is only conditionally stable (failure note "Limit loop at four
-crossings"). They stay listed in signoff/pending.
+crossings"). They stay listed in signoff/pending. After the conveyor's
+mirror, cascodes and sink were resized, the sense, ccii, headroom and
+startup testbenches ran again at the 18 crossings on a clean clone of
+commit 03635de, outside the Crossings record: all 72 runs met, with 41.6 mV
+or more of headroom (least at ss, 2.4 V, -40 C with low resistors, on the
+error amplifier) and the sense current settled within 45.6 us of a VIN
+ramp (ss, 3.6 V, 85 C, 0.2 mA).
 
 Not run: the crossings with mismatch, the line testbench with mismatch, the
 controller's layout versus its netlist (LVS) and DRC of its GDS outside the

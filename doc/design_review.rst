@@ -140,7 +140,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R3-3
      - Mismatch ran at tt only. 30 fixed-seed samples gave 3.28 % FS at ss_cold and 2.75 % at ff_hot, and the least headroom fell to 6.9 mV in one sample at ff_hot.
      - minor
-     - None for this case; the conveyor's mismatch was reduced under R6-1. In the signoff run ``mudsense`` of commit 5c62b76, with the core extracted, the worst sense error is 2.29 % FS (ff_cold sample 3) over the four corners and 2.00 % FS at tt, mostly from the replica XREP.XM1 against the pass device, and the least headroom 26.7 mV (ss_cold sample 15, the conveyor's mirror half XMPD) (design note on the worst mismatch samples).
+     - None for this case; the conveyor's mismatch was reduced under R6-1. In the signoff run ``mudsense`` of commit 03635de, with the core extracted, the worst sense error is 3.19 % FS (ff_cold sample 22) over the four corners and 2.73 % FS at tt, 2.84 % FS of it from the replica XREP.XM1 against the pass device, and the least headroom 34.7 mV (ss_cold sample 15, the error amplifier's XMF1) (design note on the worst mismatch samples).
      - sense testbench with 30 fixed-seed samples at ss_cold, ss_hot, ff_cold and ff_hot (row sense_mismatch_corners of the project); headroom testbench with 30 samples at ss_cold and ff_hot (row headroom_mismatch of the project)
    * - R3-4
      - VIN ramped in 10 us with VREF arriving 30 us later: with no bias PG was undefined and VOUT rose to 2.60 V (44 %) at ff_hot and 0.2 mA; when VREF arrived, the clamp, referenced to a restarting REFSS, dragged VOUT to 0.59 V.
@@ -245,7 +245,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-8
      - Drawing more blocks would undo the time budget: the extracted core already brought 298 transistors and 246 capacitors to every testbench, and the pass array and the error amplifier would add about 700 devices to each Newton iteration.
      - serious
-     - A budget of 240 CPU minutes of simulation and 30 minutes for any run. The whole-circuit testbenches simulate the sense core from its extraction with its parallel fingers merged (``make core-netlist``: 42 transistors in place of 279), about 45 % cheaper an iteration; the core's own configuration keeps Magic's unmerged extraction. Every operating point still needs gmin stepping, because the high-gain loops converge only from close to their solution; no nodeset held over the corners (failure note "Operating points that always need gmin stepping"). Where no stepping method finds a point, the fallback transient runs 200 us so that it ends past the power-up holds (failure note "Unsettled operating point at ss_hot"). The signoff runs of commit e7c7dcc, with the new rows in, took 102.9 CPU minutes with no run over 5.8 minutes, and ``.ci/run`` took 960 s on 8 cores, against 1589 s before. The runs of commit a618495, with two other simulations sharing the machine, took 175.7 CPU minutes with no run over 9.4 minutes, and ``.ci/run`` took 1530 s. With the current limit and its testbenches in, the runs of commit 68c6ae2 took 226.3 CPU minutes with no run over 10.2 minutes, and ``.ci/run`` took 1901 s, over the 30 minutes (failure note "Sign-off over its wall time with the current limit"). With the sense mismatch row at four corners, the runs of commit 5c62b76 took 200.0 CPU minutes with no run over 7.5 minutes, and ``.ci/run`` took 1705 s. The datasheet's verification summary gives each testbench's summed time. The merged devices draw their mismatch once for their summed area, so the samples of the fixed seed changed: the worst sense sample reads 2.92 % FS at tt and 3.34 % FS at ss_cold (sample 17), against 2.40 and 2.79 % FS before (limit 4).
+     - A budget of 240 CPU minutes of simulation and 30 minutes for any run. The whole-circuit testbenches simulate the sense core from its extraction with its parallel fingers merged (``make core-netlist``: 42 transistors in place of 279), about 45 % cheaper an iteration; the core's own configuration keeps Magic's unmerged extraction. Every operating point still needs gmin stepping, because the high-gain loops converge only from close to their solution; no nodeset held over the corners (failure note "Operating points that always need gmin stepping"). Where no stepping method finds a point, the fallback transient runs 200 us so that it ends past the power-up holds (failure note "Unsettled operating point at ss_hot"). The signoff runs of commit e7c7dcc, with the new rows in, took 102.9 CPU minutes with no run over 5.8 minutes, and ``.ci/run`` took 960 s on 8 cores, against 1589 s before. The runs of commit a618495, with two other simulations sharing the machine, took 175.7 CPU minutes with no run over 9.4 minutes, and ``.ci/run`` took 1530 s. With the current limit and its testbenches in, the runs of commit 68c6ae2 took 226.3 CPU minutes with no run over 10.2 minutes, and ``.ci/run`` took 1901 s, over the 30 minutes (failure note "Sign-off over its wall time with the current limit"). With the sense mismatch row at four corners, the runs of commit 03635de took 195.6 CPU minutes with no run over 7.5 minutes, and ``.ci/run`` took 1643 s. The datasheet's verification summary gives each testbench's summed time. The merged devices draw their mismatch once for their summed area, so the samples of the fixed seed changed: the worst sense sample reads 2.92 % FS at tt and 3.34 % FS at ss_cold (sample 17), against 2.40 and 2.79 % FS before (limit 4).
      - the datasheet's table of simulation time from the signoff runs (``tools/sim_time.py``); the CI wall time printed by ``.ci/run``
    * - R5-9
      - A current sink above the limit has no operating point with VOUT between 0 and 1.7 V, so VOUT goes below 0 V until junctions carry the difference.
@@ -260,7 +260,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-11
      - A full pass unit as limit replica takes 1/501 of the output current, 0.2 % FS at full load, and a resistor in its source moves its Vgs.
      - minor
-     - One full pass unit is the limit replica, for its match. The drop on XRS makes it carry 1/557 to 1/583 of the output current, which the sense reads as missing. In the signoff run ``mudsense`` of commit 5c62b76 the sense rows hold with it in place: sense_untrimmed reads 0.2019 % FS at worst (ss_hot), sense_mismatch 1.999 % FS (tt sample 3) and sense_mismatch_corners 2.293 % FS (ff_cold sample 3), against 2 and 4 % FS.
+     - One full pass unit is the limit replica, for its match. The drop on XRS makes it carry 1/557 to 1/583 of the output current, which the sense reads as missing. In the signoff run ``mudsense`` of commit 03635de the sense rows hold with it in place: sense_untrimmed reads 0.1932 % FS at worst (ss_cold), sense_mismatch 2.725 % FS (tt sample 22) and sense_mismatch_corners 3.193 % FS (ff_cold sample 22), against 2 and 4 % FS.
      - rows sense_typical, sense_untrimmed, sense_mismatch and sense_mismatch_corners with ldo_ilim in the circuit
    * - R5-12
      - An EN tolerant only up to VIN fails when EN is up before VIN, and a receiver at 1.2 V may draw crowbar current.

@@ -22,7 +22,7 @@ device below is the figure to compare between revisions.
 
 The table gives one standard deviation of the sense error at 20 mA, split
 by device. It comes from ngspice operating points of the core testbench on
-the schematic of commit 5c62b76, with the bias current of the whole circuit at each corner
+the schematic of commit 03635de, with the bias current of the whole circuit at each corner
 (8.4 to 11.6 uA). Each device's threshold was moved by 1 mV through a
 source in its gate, each degeneration resistor by 0.1 %, and each part was
 weighted by the kit's matching constant over the device's area. These runs
@@ -90,7 +90,7 @@ the X diode moves the replica's drain by their offset, which adds under
 
 The table gives the worst-load error over the 30 samples at each corner,
 from ``tools/sample_stats.py`` on each run's values. Both runs were made on
-a clean clone of commit 5c62b76, the first in ``.ci/run``.
+a clean clone of commit 03635de, the first in ``.ci/run``.
 
 .. list-table:: Untrimmed sense error over 30 samples, in % FS (limit 4)
    :header-rows: 1
@@ -102,46 +102,51 @@ a clean clone of commit 5c62b76, the first in ``.ci/run``.
      - Worst (sample)
    * - signoff run ``mudsense``, schematic with the core's merged extraction
      - tt
-     - 0.773
-     - 0.554
-     - 1.999 (3)
+     - 0.760
+     - 0.631
+     - 2.725 (22)
    * - same
      - ss_cold
-     - 0.878
-     - 0.626
-     - 2.276 (3)
+     - 0.849
+     - 0.714
+     - 3.054 (22)
    * - same
      - ss_hot
-     - 0.683
-     - 0.456
-     - 1.776 (3)
+     - 0.663
+     - 0.542
+     - 2.342 (22)
    * - same
      - ff_cold
-     - 0.904
-     - 0.653
-     - 2.293 (3)
+     - 0.894
+     - 0.732
+     - 3.193 (22)
    * - same
      - ff_hot
-     - 0.715
-     - 0.501
-     - 1.839 (3)
+     - 0.710
+     - 0.577
+     - 2.524 (22)
    * - ``make mismatch-unmerged``, schematic with the core's unmerged extraction
      - ff_cold
-     - 0.873
-     - 0.492
-     - 1.802 (16)
+     - 0.883
+     - 0.600
+     - 2.241 (1)
 
-In sample 3 of the merged extraction the error grows with the load to
--2.29 % FS at 20 mA at ff_cold, so it is a gain error, which the two-point
-trim removes.
+Sample 22 of the merged extraction is the worst at every corner. An
+operating point of its deck at ff_cold and 20 mA, rerun by hand with the
+device currents printed, splits its -3.19 % FS into -2.84 % FS from the
+replica against the pass device, -0.25 % FS from the conveyor and
+-0.11 % FS from the pass current beyond the load (VOUT's own loads and the
+limit replica's share). The replica's part is 3.2 standard deviations of
+its spread in section 1, and the conveyor's 0.6. The error grows with the
+load, so it is a gain error, which the two-point trim removes.
 
 3. Headroom
 ===========
 
 In the signoff run ``mudsense`` above, the least margin over the 30
-samples is 26.7 mV at ss_cold in sample 15
-(limit 10 mV), on the conveyor's mirror half XMPD, with XMPI and XMPZ
-within 2.2 mV of it. Without mismatch the least margin at ss_cold is
-47.8 mV, on the error amplifier's folding source XMF1. At ff_hot the
-least is 42.7 mV in sample 1, on the mirror's input cascode XMPIC, against
-62.1 mV without mismatch on the error amplifier's XMF2.
+samples is 34.7 mV at ss_cold in sample 15 (limit 10 mV), on the error
+amplifier's folding source XMF1, with the conveyor's mirror half XMPD at
+37.3 mV. Without mismatch the least margin at ss_cold is 47.8 mV, also on
+XMF1. At ff_hot the least is 44.7 mV in sample 10, on the mirror's input
+cascode XMPIC, against 62.1 mV without mismatch on the error amplifier's
+XMF2.

@@ -50,16 +50,16 @@ the all-zero one (an NMOS-driven lift, or an enable held off by a DC path
 at 0 V) is the next step, and the enable of the mudsense architecture,
 Section 15, adds testbenches of its own to the same budget.
 
-``.ci/run`` on a clean clone of commit 5c62b76, which runs the sense
-mismatch row at four corners (60 more sense runs), took 1705 s on 8 cores
-and 200.0 CPU minutes, with no run over 7.5 minutes, so the wall time is no
+``.ci/run`` on a clean clone of commit 03635de, which runs the sense
+mismatch row at four corners (60 more sense runs), took 1643 s on 8 cores
+and 195.6 CPU minutes, with no run over 7.5 minutes, so the wall time is no
 longer listed open. The convergence is not mended: the transient fallback
-came in 37 of the 155 sense runs, 26 of the 65 headroom runs and 12 of the
+came in 36 of the 155 sense runs, 23 of the 65 headroom runs and 11 of the
 105 reg runs. The same testbenches ran faster on the machine of that run
-(sense 0.34 CPU minutes a run against 0.45, testmux 34.6 against 44.5 CPU
-minutes), so the 95 s left against 30 minutes depend on the machine.
+(sense 0.35 CPU minutes a run against 0.45, testmux 32.3 against 44.5 CPU
+minutes), so the 157 s left against 30 minutes depend on the machine.
 
-Figures: the CI runs of commits 68c6ae2, a618495 and 5c62b76
+Figures: the CI runs of commits 68c6ae2, a618495 and 03635de
 (``tools/sim_time.py`` on their run folders), and hand reruns of the
 headroom deck at ss_cold from the first of those runs, schematic with the
 sense core extracted. The machine of the run of commit 68c6ae2 also ran

@@ -64,11 +64,15 @@ headroom case of each (2.4 V, 20 mA and VOUT 3 % low; 3.6 V and 0.2 mA):
 
 Fix: the mirror halves are 25/16 um in 12 fingers each (0.31 V Vdsat and a
 gm/I of 5.4 per volt at 40 uA, tt), their cascodes 25/4 um in 48 fingers,
-XMB4 4.5/10.5 um, the sink units 40/8 um in 4 fingers each, and each
+XMB4 4.5/10.5 um, the sink units four times 40/8 um each, and each
 degeneration resistor four units of 5.73/68.7 um. The spread at 20 mA by
 the same method is now 0.97 % FS at ff_cold, with 0.40 % FS from the
 conveyor (0.27 mirror, 0.25 sink copy, 0.16 J sources and fold), and
-0.68 to 0.91 % FS at the other corners. The layout keeps its area: the
+0.68 to 0.91 % FS at the other corners. In the signoff run ``mudsense`` of
+commit 03635de the worst sample reads 3.19 % FS (ff_cold, sample 22), of
+which 2.84 % FS comes from the replica and 0.25 % FS from the conveyor, and
+``make mismatch-unmerged`` on the same commit reads 2.24 % FS at worst.
+The layout keeps its area: the
 mirror rows hold 18 fingers of 25/16 um each, the upper row in the reverse
 order of the lower, the cascode rows 72 fingers of 25/4 um, the sink rows
 two groups of S1 S2 K K S2 S1, and the degeneration resistors twelve

@@ -37,25 +37,27 @@ the project's own rows of `signoff/mudsense.toml`, with the figure at the
 typical corner and at the worst corner or sample. A row whose figure
 misses, or whose part is not built yet, stands in `signoff/pending`. The
 figures come from the sign-off runs of `.ci/run` on a clean clone of commit
-5c62b76 with an empty HOME on 8 cores, which ended SIGNOFF PASS for both
-`mudsense` and `sense_core`, with 200.0 CPU minutes of simulation against
-the budget of 240 and a wall time of 1705 s against 30 minutes. The stretch row
+03635de with an empty HOME on 8 cores, which ended SIGNOFF PASS for both
+`mudsense` and `sense_core`, with 195.6 CPU minutes of simulation against
+the budget of 240 and a wall time of 1643 s against 30 minutes. The stretch row
 temperature_trim is measured, missed and listed in `signoff/pending`.
 Stretch rows gate nothing. Outside CI, `make crossings` on commit 5a0dc26,
 before the current limit, met every row in all of its 198 runs. On commit
 1bdff5b, with the limit's testbenches, it met 248 of 252 runs; the limit
 loop's margin missed at four crossings, which stand in `signoff/pending`.
+On commit 03635de, after the conveyor's mirror and sink were resized, the
+sense, ccii, headroom and startup testbenches met at all 18 crossings.
 
 <!-- results: begin -->
 Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; written by tools/results_table.py from each run's spec/values.csv and spec/table.md. The Source column gives each row's netlist: the extracted layout, or the schematic with the cells that the row's testbench simulated from their extraction, read from the head of each run's cells.spice. signoff's status of a row of the whole circuit says 'on the schematic' because its other blocks are schematics.
 
 | Row | Figure | Limit | Unit | At tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|---|---|
-| sense_typical | sense.ierr_pct_fs | <= 2 | % FS | 0.1275 | 0.1275 (tt) | schematic with sense_core extracted | met on the schematic |
-| sense_untrimmed | sense.ierr_pct_fs | <= 2 | % FS | 0.1275 | 0.2019 (ss_hot) | schematic with sense_core extracted | met on the schematic |
-| sense_mismatch | sense.ierr_pct_fs | <= 4 | % FS | 0.06265 to 1.999 over 30 samples | 1.999 (tt sample 3) | schematic with sense_core extracted | met on the schematic |
-| sense_trimmed | sense.vtrim_err_pct_fs | <= 1 | % FS | 0.008628 | 0.01448 (ss_hot) | schematic with sense_core extracted | met on the schematic |
-| test_mode | testmux.delta_pct_fs | <= 0.5 | % FS | 0.000388 | 0.00204 (ss_hot) | schematic with sense_core extracted | met on the schematic |
+| sense_typical | sense.ierr_pct_fs | <= 2 | % FS | 0.1274 | 0.1274 (tt) | schematic with sense_core extracted | met on the schematic |
+| sense_untrimmed | sense.ierr_pct_fs | <= 2 | % FS | 0.1274 | 0.1932 (ss_cold) | schematic with sense_core extracted | met on the schematic |
+| sense_mismatch | sense.ierr_pct_fs | <= 4 | % FS | 0.08754 to 2.725 over 30 samples | 2.725 (tt sample 22) | schematic with sense_core extracted | met on the schematic |
+| sense_trimmed | sense.vtrim_err_pct_fs | <= 1 | % FS | 0.008327 | 0.01099 (ss_cold) | schematic with sense_core extracted | met on the schematic |
+| test_mode | testmux.delta_pct_fs | <= 0.5 | % FS | 0.000418 | 0.00186 (ss_hot) | schematic with sense_core extracted | met on the schematic |
 | sense_stability | ccii.peaking_db | <= 2.3 | dB | 0 (iload=0.2m), 0 (iload=20m) | 0 (tt iload=0.2m) | extracted layout of sense_core | met |
 | vout | reg.vout_err_pct | <= 3 | % | 0.09406 (vdd=2.4), 0.07823 (vdd=3.3), 0.07363 (vdd=3.6) | 0.1048 (ss_cold vdd=2.4) | schematic with sense_core extracted | met on the schematic |
 | undershoot | step.undershoot_mv | <= 300 | mV | 116.3 | 160.3 (ss_hot) | schematic with sense_core extracted | met on the schematic |
@@ -63,10 +65,10 @@ Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; 
 | phase_margin | loop.pm_deg | >= 45 | deg | 79.13 (iload=0.2m), 87.38 (iload=20m) | 77.01 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | startup_time | startup.settle_us | <= 50 | us | 18.87 (iload=0.2m), 18.83 (iload=20m) | 24.78 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
 | startup_overshoot | startup.overshoot_pct | <= 5 | % | 0.004167 (iload=0.2m), 0 (iload=20m) | 0.047 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
-| iq | iq.iq_ua | <= 500 | uA | 385.3 | 385.3 (tt) | schematic with sense_core extracted | met on the schematic |
-| model_agreement | model.agree_10ma_pct_fs | <= 0.5 | % FS | 0.0002281 | 0.002107 (ss_hot) | model, fitted to schematic with sense_core extracted | met on the schematic |
-| dynamic_range (stretch) | model.dr_db | >= 70 | dB | 77.69 | 76.55 (ss_hot) | model, fitted to schematic with sense_core extracted | met on the schematic (stretch) |
-| temperature_trim (stretch) | model.temp_err_pct_fs | <= 0.5 | % FS | 3.118 | 3.118 (tt) | model, fitted to schematic with sense_core extracted | missed on the schematic (stretch) |
+| iq | iq.iq_ua | <= 500 | uA | 385.2 | 385.2 (tt) | schematic with sense_core extracted | met on the schematic |
+| model_agreement | model.agree_10ma_pct_fs | <= 0.5 | % FS | 0.0003773 | 0.00155 (ss_hot) | model, fitted to schematic with sense_core extracted | met on the schematic |
+| dynamic_range (stretch) | model.dr_db | >= 70 | dB | 77.7 | 76.56 (ss_hot) | model, fitted to schematic with sense_core extracted | met on the schematic (stretch) |
+| temperature_trim (stretch) | model.temp_err_pct_fs | <= 0.5 | % FS | 3.117 | 3.117 (tt) | model, fitted to schematic with sense_core extracted | missed on the schematic (stretch) |
 | logic_bench | logic.failures | <= 0 |  | 0 | 0 (tt) | RTL | met |
 | logic_setup | flow.setup_slack_ns | >= 0 | ns | 96.22 | 96.22 (tt) | routed controller | met |
 | logic_hold | flow.hold_slack_ns | >= 0 | ns | 0.2089 | 0.2089 (tt) | routed controller | met |
@@ -75,32 +77,32 @@ Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; 
 | headroom | headroom.min_margin_mv | >= 25 | mV | 58.02 | 47.85 (ss_cold) | schematic with sense_core extracted | met on the schematic |
 | sense_stability_mismatch | ccii.peaking_db | <= 2.3 | dB | 0 to 0 over 30 samples at 2 points each | 0 (tt iload=0.2m sample 1) | extracted layout of sense_core | met |
 | vout_mismatch | reg.vout_err_pct | <= 1.5 | % | 0.05793 to 0.8373 over 30 samples at 3 points each | 0.8373 (tt vdd=2.4 sample 7) | schematic with sense_core extracted | met on the schematic |
-| iq_mismatch | iq.iq_ua | <= 500 | uA | 362.6 to 406.3 over 30 samples | 406.3 (tt sample 25) | schematic with sense_core extracted | met on the schematic |
-| sense_mismatch_corners | sense.ierr_pct_fs | <= 4 | % FS | not run | 2.293 (ff_cold sample 3) | schematic with sense_core extracted | met on the schematic |
-| headroom_mismatch | headroom.min_margin_mv | >= 10 | mV | not run | 26.72 (ss_cold sample 15) | schematic with sense_core extracted | met on the schematic |
-| mux_overlap | testmux.overlap_v | <= 0.3 | V | 0.04626 | 0.04833 (ff_hot) | schematic with sense_core extracted | met on the schematic |
-| mux_break | testmux.break_error_cycles | <= 0.1 | cycles | 0.0009 | 0.0015 (ss_cold) | schematic with sense_core extracted | met on the schematic |
-| mux_ground | testmux.atest_ground_mv | <= 2.5 | mV | 9.091e-05 | 0.0001175 (ff_hot) | schematic with sense_core extracted | met on the schematic |
-| mux_reset | testmux.reset_drive_v | <= 0.3 | V | 1.01e-05 | 1.327e-05 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| iq_mismatch | iq.iq_ua | <= 500 | uA | 363.4 to 406.3 over 30 samples | 406.3 (tt sample 25) | schematic with sense_core extracted | met on the schematic |
+| sense_mismatch_corners | sense.ierr_pct_fs | <= 4 | % FS | not run | 3.193 (ff_cold sample 22) | schematic with sense_core extracted | met on the schematic |
+| headroom_mismatch | headroom.min_margin_mv | >= 10 | mV | not run | 34.73 (ss_cold sample 15) | schematic with sense_core extracted | met on the schematic |
+| mux_overlap | testmux.overlap_v | <= 0.3 | V | 0.04643 | 0.0486 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| mux_break | testmux.break_error_cycles | <= 0.1 | cycles | 0.0009 | 0.0014 (ss_cold) | schematic with sense_core extracted | met on the schematic |
+| mux_ground | testmux.atest_ground_mv | <= 2.5 | mV | 9.309e-05 | 0.0001189 (ff_hot) | schematic with sense_core extracted | met on the schematic |
+| mux_reset | testmux.reset_drive_v | <= 0.3 | V | 1.005e-05 | 1.326e-05 (ff_hot) | schematic with sense_core extracted | met on the schematic |
 | psrr | psrr.psrr_1khz_db | >= 40 | dB | 53.72 | 50.81 (ss_hot) | schematic with sense_core extracted | met on the schematic |
-| clamp_phase_margin | clamp.pm_deg | >= 45 | deg | 180 (push=0.1m), 56.72 (push=0.26m), 63.55 (push=0.5m), 68.83 (push=5m), 71.32 (push=13m) | 54.79 (ss_hot push=0.26m) | schematic with sense_core extracted | met on the schematic |
+| clamp_phase_margin | clamp.pm_deg | >= 45 | deg | 180 (push=0.1m), 56.71 (push=0.26m), 63.55 (push=0.5m), 68.83 (push=5m), 71.32 (push=13m) | 54.81 (ss_hot push=0.26m) | schematic with sense_core extracted | met on the schematic |
 | startup_fast | startup.fast_overshoot_pct | <= 5 | % | 0.004167 (iload=0.2m), 0 (iload=20m) | 0.047 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | startup_fast_time | startup.fast_settle_us | <= 50 | us | 13.22 (iload=0.2m), 13.37 (iload=20m) | 17.13 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
 | startup_late_vref | startup.late_overshoot_pct | <= 5 | % | 0.004167 (iload=0.2m), 0 (iload=20m) | 0.047 (ff_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | startup_late_vref_time | startup.late_settle_us | <= 50 | us | 13.54 (iload=0.2m), 13.63 (iload=20m) | 16.73 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
-| sense_startup | startup.sense_settle_us | <= 50 | us | 41.02 (iload=0.2m), 18.51 (iload=20m) | 44.46 (ss_hot iload=0.2m) | schematic with sense_core extracted | met on the schematic |
+| sense_startup | startup.sense_settle_us | <= 50 | us | 40.73 (iload=0.2m), 18.44 (iload=20m) | 42.32 (ss_cold iload=0.2m) | schematic with sense_core extracted | met on the schematic |
 | line_transient | line.dev_pct | <= 3 | % | 2.146 (iload=0.2m), 2.288 (iload=20m) | 2.953 (ss_hot iload=20m) | schematic with sense_core extracted | met on the schematic |
 | line_regulation | linereg.change_pct | <= 0.2 | % | 0.03592 | 0.047 (ff_hot) | schematic with sense_core extracted | met on the schematic |
-| step_from_idle | step.idle_undershoot_mv | <= 300 | mV | 189 | 250.5 (ss_hot) | schematic with sense_core extracted | met on the schematic |
+| step_from_idle | step.idle_undershoot_mv | <= 300 | mV | 188.9 | 250.5 (ss_hot) | schematic with sense_core extracted | met on the schematic |
 | current_limit | ilim.limit_ma | >= 25 and <= 60 | mA | 38.14, 38.16, 38.12 | 44.26 (ff_cold) | schematic with sense_core extracted | met on the schematic |
 | current_limit_22ma | ilim.vout_22ma_err_pct | <= 3 | % | 0.08135 | 0.1075 (ss_cold) | schematic with sense_core extracted | met on the schematic |
-| current_limit_mismatch | ilim.limit_ma | >= 25 and <= 60 | mA | 34.67 to 43.21 over 30 samples at 3 points each | 51.02 (ff_cold sample 3) | schematic with sense_core extracted | met on the schematic |
+| current_limit_mismatch | ilim.limit_ma | >= 25 and <= 60 | mA | 34.67 to 43.21 over 30 samples at 3 points each | 51.03 (ff_cold sample 3) | schematic with sense_core extracted | met on the schematic |
 | overload_sense | ilim.overload_sense_ua | >= 40 | uA | 66.61 | 57.11 (ss_cold) | schematic with sense_core extracted | met on the schematic |
-| short_recovery | short.overshoot_pct | <= 5 | % | 0.004172 (edge=10n), 0.004172 (edge=1u) | 0.047 (ff_hot edge=10n) | schematic with sense_core extracted | met on the schematic |
-| short_recovery_settle | short.dev_50us_pct | <= 3 | % | 0.004172 (edge=10n), 0.004172 (edge=1u) | 0.047 (ff_hot edge=10n) | schematic with sense_core extracted | met on the schematic |
+| short_recovery | short.overshoot_pct | <= 5 | % | 0.004173 (edge=10n), 0.004173 (edge=1u) | 0.047 (ff_hot edge=10n) | schematic with sense_core extracted | met on the schematic |
+| short_recovery_settle | short.dev_50us_pct | <= 3 | % | 0.004173 (edge=10n), 0.004173 (edge=1u) | 0.047 (ff_hot edge=10n) | schematic with sense_core extracted | met on the schematic |
 | limit_phase_margin | ilimloop.pm_deg | >= 45 | deg | 69.03 (hold=0), 69.13 (hold=0.9), 69.31 (hold=1.7), 71.26 (hold=1.8) | 65.57 (ff_cold hold=0) | schematic with sense_core extracted | met on the schematic |
-| model_agreement_mismatch | model_mismatch.agree_10ma_pct_fs | <= 0.5 | % FS | 0.002442 to 0.08234 over 30 samples | 0.08234 (tt sample 1) | schematic with sense_core extracted | met on the schematic |
-| core_sense | core.ierr_pct_fs | <= 2 | % FS | 0.007806 | 0.1011 (ss_hot) | extracted layout | met |
+| model_agreement_mismatch | model_mismatch.agree_10ma_pct_fs | <= 0.5 | % FS | 0.003203 to 0.08729 over 30 samples | 0.08729 (tt sample 22) | schematic with sense_core extracted | met on the schematic |
+| core_sense | core.ierr_pct_fs | <= 2 | % FS | 0.007281 | 0.07916 (ss_hot) | extracted layout | met |
 <!-- results: end -->
 
 ### Curves
@@ -219,7 +221,7 @@ sources. Every port is labelled on metal in the top cell.
 | figure | value | run |
 |---|---|---|
 | area | 376.96 by 359.22 um, 135,410 um2 | signoff run `sense_core` (sense_core.area_um2), from the GDS |
-| extracted capacitance | 10.77 pF in 255 capacitors: 6.19 pF between VIN and VSS (n-wells and supply straps) and 4.58 pF on the other nets, the largest on COPY (0.93 pF) and PCAS (0.91 pF) | signoff run `sense_core`, Magic's extraction, capacitance only |
+| extracted capacitance | 12.47 pF in 253 capacitors: 7.16 pF between VIN and VSS (n-wells and supply straps) and 5.30 pF on the other nets, the largest on PCAS (1.47 pF) and COPY (1.04 pF) | signoff run `sense_core`, Magic's extraction, capacitance only |
 | DRC | clean in Magic and in the kit's KLayout deck | signoff run `sense_core` |
 | LVS | Netgen match against `ip/sense_core.sp` and its blocks | signoff run `sense_core` |
 
