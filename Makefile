@@ -122,7 +122,9 @@ profiles: $(VENV)/.stamp core-netlist
 
 # The sense error's mismatch run at ff_cold with the core's unmerged
 # extraction, where each finger draws its own mismatch. The configuration is
-# the sign-off's with that netlist in place of the merged one.
+# the sign-off's with that netlist in place of the merged one. The summary is
+# printed even when a row misses, and the run's own exit status is kept,
+# since a pipe into tee would hide it.
 UNMERGED_RUN  := build/unmerged
 UNMERGED_JOBS ?= 4
 
@@ -132,9 +134,14 @@ mismatch-unmerged: $(VENV)/.stamp core-netlist
 	sed 's|build/extracted/sense_core_merged.spice|build/extracted/sense_core.spice|' signoff/mudsense.toml \
 	    > $(UNMERGED_RUN)/mudsense.toml
 	grep -q '^extracted *= *"build/extracted/sense_core.spice"' $(UNMERGED_RUN)/mudsense.toml
+	@status=0; \
 	signoff sim $(UNMERGED_RUN)/mudsense.toml sense --corner ff_cold --samples 30 -j $(UNMERGED_JOBS) \
-	    --out $(UNMERGED_RUN)/run | tee $(UNMERGED_RUN)/sim.log
-	$(PYTHON) tools/sample_stats.py $(UNMERGED_RUN)/run/spec/values.csv sense_mismatch | tee $(UNMERGED_RUN)/stats.txt
+	    --out $(UNMERGED_RUN)/run > $(UNMERGED_RUN)/sim.log 2>&1 || status=$$?; \
+	cat $(UNMERGED_RUN)/sim.log; \
+	$(PYTHON) tools/sample_stats.py $(UNMERGED_RUN)/run/spec/values.csv sense_mismatch \
+	    > $(UNMERGED_RUN)/stats.txt || exit 1; \
+	cat $(UNMERGED_RUN)/stats.txt; \
+	exit $$status
 
 # each block's shortest bench at the crossings of the corners, CROSSING_JOBS at a time
 CROSSING_CONFIG  := crossings/crossings.toml

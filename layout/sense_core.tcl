@@ -542,9 +542,10 @@ set cy [expr {$y_a + 36.995}]
 set deg_top [expr {$cy + 35.35}]
 set deg_bottom [expr {$cy - 35.35}]
 set strap_offset {DEG1 2 DEG2 5 DEGK 8}
+set deg_bottoms {VSS MA1 MA1 MK1 MK1 MB1 MB1 MB2 MB2 MK2 MK2 MA2 MA2 VSS}
 foreach index {0 1 2 3 4 5 6 7 8 9 10 11 12 13} \
         top    {VSS DEG1 VSS DEGK VSS VSS DEG2 DEG2 VSS VSS DEGK VSS DEG1 VSS} \
-        bottom {VSS MA1 MA1 MK1 MK1 MB1 MB1 MB2 MB2 MK2 MK2 MA2 MA2 VSS} {
+        bottom $deg_bottoms {
     set x [expr {$cx + ($index - 6.5) * 6.21}]
     set deg_x($index) $x
     draw_via via1 $top $x $deg_top
@@ -558,9 +559,9 @@ foreach index {0 1 2 3 4 5 6 7 8 9 10 11 12 13} \
         draw_via via1 VSS $x $deg_bottom
     }
 }
-foreach {left net} {1 MA1 3 MK1 5 MB1 7 MB2 9 MK2 11 MA2} {
-    draw_wire metal1 $net $deg_x($left) [expr {$deg_bottom - 0.3}] $deg_x([expr {$left + 1}]) \
-        [expr {$deg_bottom + 0.3}]
+foreach left {1 3 5 7 9 11} {
+    draw_wire metal1 [lindex $deg_bottoms $left] $deg_x($left) [expr {$deg_bottom - 0.3}] \
+        $deg_x([expr {$left + 1}]) [expr {$deg_bottom + 0.3}]
 }
 draw_ring VSS $y_a 0 $x_deg_end
 
