@@ -987,8 +987,11 @@ figure to the specification's locked limits and the project's own rows.
 ``sense_core`` judges the drawn core alone: DRC in Magic and in the kit's
 KLayout deck, LVS in Netgen, extraction, and the core testbench at the five
 corners. The runs below were made on a clean clone of commit 03635de. The
-commits after it change documents only. Figures in Sections 4 and 6 come
-from the same runs.
+commits after it change documents, the make target of the unmerged run and
+the layout script's bookkeeping, which draws the same shapes; ``.ci/run``
+on a clean clone of commit 363fe19 also passed, in 1690 s with 198.0 CPU
+minutes of simulation. Figures in Sections 4 and 6 come from the runs of
+03635de.
 
 .. list-table::
    :header-rows: 1
@@ -1214,20 +1217,21 @@ section 1). There the error amplifier keeps 41.6 mV of headroom or more,
 VOUT moves 0.076 % or less from 2.4 to 3.6 V, the clamp loop keeps
 47.6 degrees or more from 0.1 to 13 mA pushed (least at ss, 2.4 V, 85 C
 with low resistors and 0.26 mA), the release overshoots 4.57 % at most and
-a step from 0.2 mA undershoots 238 mV at most. On commit 1bdff5b, with
-the limit and its three testbenches, 248 of 252 runs met. The limit holds
-33.98 to 43.59 mA there, the flag gives 59.4 uA or more, and a short's
-removal overshoots 0.097 % at most. The four misses are the limit loop's
-margin at ff, sf and ss (low resistors) at 2.4 V and 85 C, where the knee
-is not found near the pass device's dropout, and at fs, 3.6 V, -40 C, where
-the loop is only conditionally stable (failure note "Limit loop at four
-crossings"). They stay listed in signoff/pending. After the conveyor's
-mirror, cascodes and sink were resized, the sense, ccii, headroom and
-startup testbenches ran again at the 18 crossings on a clean clone of
-commit 03635de, outside the Crossings record: all 72 runs met, with 41.6 mV
-or more of headroom (least at ss, 2.4 V, -40 C with low resistors, on the
-error amplifier) and the sense current settled within 45.6 us of a VIN
-ramp (ss, 3.6 V, 85 C, 0.2 mA).
+a step from 0.2 mA undershoots 238 mV at most. On commit 363fe19, with
+the limit's three testbenches and the conveyor's resized mirror and sink,
+245 of 252 runs met (Crossings record). The error amplifier and the
+conveyor keep 41.6 mV of headroom or more (least at ss, 2.4 V, -40 C with
+low resistors), the sense current settles within 45.6 us of a VIN ramp
+(ss, 3.6 V, 85 C, 0.2 mA), the clamp loop keeps 47.6 degrees or more, the
+release overshoots 4.57 % at most and a step from 0.2 mA undershoots
+244 mV at most. The limit holds 33.98 to 43.59 mA, the flag gives
+59.4 uA or more, and a short's removal overshoots 0.097 % at most. The
+seven misses are the limit loop's margin: at ff, sf and ss (low
+resistors) at 2.4 V and 85 C the knee is not found near the pass device's
+dropout, and at -40 C and 3.6 V with sf, fs and ss transistors and at ff,
+-40 C with high resistors the phase passes -180 degrees below crossover
+with gain left (failure note "Limit loop at the crossings"). They stay
+listed in signoff/pending.
 
 Not run: the crossings with mismatch, the line testbench with mismatch, the
 controller's layout versus its netlist (LVS) and DRC of its GDS outside the

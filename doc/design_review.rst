@@ -220,7 +220,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-3
      - No current limit: with VOUT held at 0 V through 1 Ohm the pass device carried 219 mA at tt and 342 mA at ff, 3.6 V, -40 C, while the sense read 4.3 and 17.7 mA.
      - serious
-     - ldo_ilim: a pass unit (XMR) with its gate on PG and its drain on VOUT, a source resistor (XRS) whose drop a common-gate comparator (XMA, XMB) holds against the bias current on 13.3 units of XRS, and a PMOS lift (XMP) on PG above the trip. In the signoff run ``mudsense`` of commit 68c6ae2 the output current with VOUT held through 1 Ohm at 0, 0.9 and 1.7 V reads 33.49 to 44.26 mA at the five corners and 30.63 to 51.03 mA in 30 samples each at tt, ss_hot and ff_cold, and VOUT is within 0.108 % at 22 mA. The planted fault ilim_sense_resistor_single (XRS one unit in place of four, 8.6 mA at tt) is caught by current_limit. Failure notes "Overload flag half on", "Regulation lost at 22 mA at 85 C" and "Sign-off over its wall time with the current limit". ``make crossings`` on commit 1bdff5b met current_limit at all 18 crossings (33.98 to 43.59 mA).
+     - ldo_ilim: a pass unit (XMR) with its gate on PG and its drain on VOUT, a source resistor (XRS) whose drop a common-gate comparator (XMA, XMB) holds against the bias current on 13.3 units of XRS, and a PMOS lift (XMP) on PG above the trip. In the signoff run ``mudsense`` of commit 68c6ae2 the output current with VOUT held through 1 Ohm at 0, 0.9 and 1.7 V reads 33.49 to 44.26 mA at the five corners and 30.63 to 51.03 mA in 30 samples each at tt, ss_hot and ff_cold, and VOUT is within 0.108 % at 22 mA. The planted fault ilim_sense_resistor_single (XRS one unit in place of four, 8.6 mA at tt) is caught by current_limit. Failure notes "Overload flag half on", "Regulation lost at 22 mA at 85 C" and "Sign-off over its wall time with the current limit". ``make crossings`` on commits 1bdff5b and 363fe19 met current_limit at all 18 crossings (33.98 to 43.59 mA).
      - rows current_limit, current_limit_mismatch and current_limit_22ma of the project; the [[fault]] ilim_sense_resistor_single.patch of the signoff run ``mudsense``
    * - R5-4
      - A short reads as no load: with 40 mA forced through the pass device VSNS fell from about 1 V at VOUT = 1.8 V to 0.25 to 0.44 V at 0.4 V and to 0 V at VOUT = 0, since X rises to VIN and the replica loses its drain voltage.
@@ -250,7 +250,7 @@ the signoff run ``sense_core`` on the extracted layout, as each row says.
    * - R5-9
      - A current sink above the limit has no operating point with VOUT between 0 and 1.7 V, so VOUT goes below 0 V until junctions carry the difference.
      - minor
-     - The limit's testbenches hold VOUT through 1 Ohm by a source: ilim reads the holds on a ramp of 10 mV/us from 0 to 1.75 V, and ilimloop cuts the loop at a link between the lift and PG (XRL) at the holds of 0, 0.9 and 1.7 V and at the knee, where a load resistor bisected from the 1.7 V limit current leaves 0.1 % of the buffer's sink in the error amplifier's follower. In the signoff run ``mudsense`` of commit 68c6ae2 the limit loop keeps 65.6 degrees or more (ff_cold, 0 V), crossing over at 0.9 to 1.7 MHz. Open: ``make crossings`` on commit 1bdff5b missed the row at four crossings, the knee near dropout at 2.4 V and 85 C and a conditionally stable loop at fs, 3.6 V, -40 C (failure note "Limit loop at four crossings"; signoff/pending, crossings_limit).
+     - The limit's testbenches hold VOUT through 1 Ohm by a source: ilim reads the holds on a ramp of 10 mV/us from 0 to 1.75 V, and ilimloop cuts the loop at a link between the lift and PG (XRL) at the holds of 0, 0.9 and 1.7 V and at the knee, where a load resistor bisected from the 1.7 V limit current leaves 0.1 % of the buffer's sink in the error amplifier's follower. In the signoff run ``mudsense`` of commit 68c6ae2 the limit loop keeps 65.6 degrees or more (ff_cold, 0 V), crossing over at 0.9 to 1.7 MHz. Open: ``make crossings`` on commit 363fe19 missed the row at seven crossings, the knee near dropout at 2.4 V and 85 C and a phase that passes -180 degrees with gain left at -40 C and 3.6 V (failure note "Limit loop at the crossings"; signoff/pending, crossings_limit).
      - row limit_phase_margin of the project at the five corners
    * - R5-10
      - The sheet corner does not cancel in a VREF/R threshold: the bias spans 8.7 to 11.6 uA over the five corners.

@@ -1,5 +1,5 @@
-Limit loop at four crossings
-============================
+Limit loop at the crossings
+===========================
 
 ``make crossings`` on commit 1bdff5b, the first with the current limit's
 testbenches, met 248 of its 252 runs. The four misses are all of the row
@@ -25,10 +25,25 @@ the current limit"), and a fast PMOS at -40 C takes it past -180 degrees.
 The knee's definition by the lift's share does not hold where the pass
 device reaches dropout first.
 
+``make crossings`` on commit 363fe19, after the conveyor's mirror and sink
+were resized and with the stricter testbench, met 245 of its 252 runs. The
+seven misses are all of limit_phase_margin: the three knees at 2.4 V and
+85 C as above (VOUT 1.694 to 1.697 V, and at sf, 2.4 V, 85 C the 1.7 V hold
+again), and the holds at 0, 0.9 and 1.7 V at -40 C and 3.6 V with sf, fs
+and ss transistors and at ff, -40 C with high resistors, where the phase
+passes -180 degrees with gain left (at fs the knee too). The same
+testbench on commit 4a6d5cd, before the conveyor changed, missed the same
+way at sf, 3.6 V, -40 C, at ss, 3.6 V, -40 C and at ff, -40 C with high
+resistors (69.1, 71.4 and 69.3 degrees at the knee, as now), so these
+misses come from the stricter reading of the limit loop, not from the
+conveyor.
+
 Not fixed yet. The fix must damp the lift's pole pair (it also decides the
 operating-point convergence at ss_cold), and the knee at 2.4 V must be
 defined where VOUT can still reach 1.7 V, for example at the share that the
-dropout allows. The four crossings stay listed in signoff/pending.
+dropout allows. The seven crossings stay listed in signoff/pending.
 
-Figures: ``make crossings`` of commit 1bdff5b (Crossings record), schematic
-with the sense core extracted.
+Figures: ``make crossings`` of commits 1bdff5b and 363fe19 (Crossings
+record, now of the second), and ``signoff sim`` of the ilimloop testbench at
+the three cold crossings on commit 4a6d5cd, schematic with the sense core
+extracted.

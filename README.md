@@ -43,10 +43,9 @@ the budget of 240 and a wall time of 1643 s against 30 minutes. The stretch row
 temperature_trim is measured, missed and listed in `signoff/pending`.
 Stretch rows gate nothing. Outside CI, `make crossings` on commit 5a0dc26,
 before the current limit, met every row in all of its 198 runs. On commit
-1bdff5b, with the limit's testbenches, it met 248 of 252 runs; the limit
-loop's margin missed at four crossings, which stand in `signoff/pending`.
-On commit 03635de, after the conveyor's mirror and sink were resized, the
-sense, ccii, headroom and startup testbenches met at all 18 crossings.
+363fe19, with the limit's testbenches and the resized conveyor, it met 245
+of 252 runs; the limit loop's margin missed at seven crossings, which stand
+in `signoff/pending`.
 
 <!-- results: begin -->
 Figures from the signoff runs `mudsense` and `sense_core`, at transistor level; written by tools/results_table.py from each run's spec/values.csv and spec/table.md. The Source column gives each row's netlist: the extracted layout, or the schematic with the cells that the row's testbench simulated from their extraction, read from the head of each run's cells.spice. signoff's status of a row of the whole circuit says 'on the schematic' because its other blocks are schematics.
